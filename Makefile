@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build rules of the shim-bias reference
+# ----------------------------------------------------------------------------
+
+.PHONY: all
+all: netlist
+	signoff sim signoff/shim_bias.toml function --corner tt
+
+# ============================================================================
+# Leaf schematics
+# ============================================================================
+
+SCHEMATICS := xschem/shim_startup.sch xschem/shim_core.sch \
+              xschem/shim_cascode.sch xschem/shim_outbank.sch
+
+.PHONY: schematics check-schematics
+schematics: $(SCHEMATICS)
+
+# The schematics are typed out by one script, so one run remakes all four.
+$(SCHEMATICS) &: xschem/leaf_schematics.tcl
+	tclsh xschem/leaf_schematics.tcl xschem
+
+check-schematics:
+	@scratch=$$(mktemp -d); trap 'rm -rf "$$scratch"' EXIT; \
+	tclsh xschem/leaf_schematics.tcl "$$scratch" && \
+	for file in $(SCHEMATICS); do \
+	    cmp "$$scratch/$$(basename $$file)" "$$file" \
+	        || { echo "schematics: $$file differs from its script" >&2; exit 1; }; \
+	done; echo "schematics: committed files match leaf_schematics.tcl"
+
+# ============================================================================
+# Leaf netlists
+# ============================================================================
+
+XSCHEM      ?= xschem
+NETLIST_DIR := build/netlist
+CELLS       := shim_startup shim_core shim_cascode shim_outbank
+NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
+
+PORTS_shim_startup := VDD VSS EN PG NG
+PORTS_shim_core    := VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+PORTS_shim_cascode := VDD PG PC NC
+PORTS_shim_outbank := VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4
+
+.PHONY: netlist
+netlist: $(NETLISTS)
+
+# xschem exits 0 with a missing symbol and can cut a netlist short when two
+# runs overlap, so runs take turns under a lock and each netlist is checked
+# in a scratch folder before it replaces the installed one.
+$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p "$$HOME/.xschem" $(@D)
+	@set -e; \
+	scratch=$$(mktemp -d $(@D)/.$*.XXXXXX); \
+	trap 'rm -rf "$$scratch"' EXIT; \
+	netlist="$$scratch/$*.spice"; \
+	fail() { echo "netlist: $*: $$1" >&2; exit 1; }; \
+	flock $(@D)/.xschem.lock $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set undo_type memory' -o "$$scratch" $< \
+	    || fail "xschem failed"; \
+	test -s "$$netlist" || fail "no netlist written"; \
+	! grep -q 'IS MISSING' "$$netlist" || fail "symbol missing"; \
+	test "$$(grep -c '^\.subckt ' "$$netlist")" = 1 || fail "not one .subckt"; \
+	grep -qx '\.subckt $* $(PORTS_$*)' "$$netlist" || fail "ports differ from $(PORTS_$*)"; \
+	test "$$(sed '/^$$/d' "$$netlist" | tail -n 1)" = .ends || fail "no closing .ends"; \
+	mv "$$netlist" $@; \
+	echo "netlist: $@"
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff
+test: check-schematics netlist unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+# Each configuration runs whole, and the wall time of each run is printed.
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	    started=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "signoff: $$config took $$(( $$(date +%s) - started )) s"; \
+	done; exit $$status

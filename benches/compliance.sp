@@ -1,0 +1,153 @@
+shim-bias compliance bench
+* ----------------------------------------------------------------------------
+* compliance.sp    Output current against output voltage
+* ----------------------------------------------------------------------------
+
+.include spice/shim_bias.spice
+.include benches/load.spice
+
+.option method=gear
+
+* ============================================================================
+* Supply, enable and trim
+* ============================================================================
+
+vsup   vramp 0     pwl(0 0 5u {vdd})
+rsup   vramp vdd   1
+ren    vramp en    1k
+rtrim4 vramp trim4 1k
+rtrim3 trim3 0     1k
+rtrim2 trim2 0     1k
+rtrim1 trim1 0     1k
+rtrim0 trim0 0     1k
+
+* ============================================================================
+* Output staircase
+* ============================================================================
+
+* The swept output follows the supply ramp up to VDD/2 and holds there until
+* the reference has settled at 40 us. It then steps from 0.2 V to VDD - 0.6 V
+* in eight equal steps of 4 us each. Steps are used instead of a ramp because
+* the displacement current of a slow ramp on the output capacitance would
+* be read as output current.
+.param vlow  = 0.2
+.param vstep = {(vdd - 0.8)/8}
+
+vsweep sweep 0 pwl(0      0
++                  5u     {vdd/2}
++                  40u    {vdd/2}
++                  40.1u  {vlow}
++                  44u    {vlow}
++                  44.1u  {vlow + 1*vstep}
++                  48u    {vlow + 1*vstep}
++                  48.1u  {vlow + 2*vstep}
++                  52u    {vlow + 2*vstep}
++                  52.1u  {vlow + 3*vstep}
++                  56u    {vlow + 3*vstep}
++                  56.1u  {vlow + 4*vstep}
++                  60u    {vlow + 4*vstep}
++                  60.1u  {vlow + 5*vstep}
++                  64u    {vlow + 5*vstep}
++                  64.1u  {vlow + 6*vstep}
++                  68u    {vlow + 6*vstep}
++                  68.1u  {vlow + 7*vstep}
++                  72u    {vlow + 7*vstep}
++                  72.1u  {vlow + 8*vstep}
++                  76u    {vlow + 8*vstep})
+
+* ============================================================================
+* Four references, each with one output swept
+* ============================================================================
+
+* Copy N has its output N on the staircase and the other three on loads, so
+* every output is swept in turn within one transient.
+xdut1 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1   load1b load1c load1d shim_bias
+xdut2 vdd 0 en trim4 trim3 trim2 trim1 trim0 load2a out2   load2c load2d shim_bias
+xdut3 vdd 0 en trim4 trim3 trim2 trim1 trim0 load3a load3b out3   load3d shim_bias
+xdut4 vdd 0 en trim4 trim3 trim2 trim1 trim0 load4a load4b load4c out4   shim_bias
+
+vm1 out1 sweep 0
+vm2 out2 sweep 0
+vm3 out3 sweep 0
+vm4 out4 sweep 0
+
+xload1b load1b 0 shim_load
+xload1c load1c 0 shim_load
+xload1d load1d 0 shim_load
+xload2a load2a 0 shim_load
+xload2c load2c 0 shim_load
+xload2d load2d 0 shim_load
+xload3a load3a 0 shim_load
+xload3b load3b 0 shim_load
+xload3d load3d 0 shim_load
+xload4a load4a 0 shim_load
+xload4b load4b 0 shim_load
+xload4c load4c 0 shim_load
+
+.control
+save i(vm1) i(vm2) i(vm3) i(vm4)
+tran 20n 76u 0 20n
+
+* ============================================================================
+* Running check at VDD/2
+* ============================================================================
+
+* The core is judged running when every swept output sits between 5 uA and
+* 15 uA over the last 2 us before the staircase and moves less than 0.2%
+* over the last 5 us. Each measure starts from a sentinel so that a failed
+* meas cannot pass.
+let centre  = vector(4)
+let running = 1
+let index   = 0
+foreach meter vm1 vm2 vm3 vm4
+  let late = -1
+  let high = 1
+  let low  = -1
+  meas tran late avg i($meter) from=38u to=40u
+  meas tran high max i($meter) from=35u to=40u
+  meas tran low  min i($meter) from=35u to=40u
+  let centre[index] = late
+  let running = running * (late ge 5e-6) * (late le 15e-6) * ((high - low) lt 0.002*late)
+  let index = index + 1
+end
+
+* ============================================================================
+* Deviation from the VDD/2 value
+* ============================================================================
+
+* Each step is read over 0.9 us, ending 0.1 us before the next step.
+let deviation = vector(4)
+let index     = 0
+foreach meter vm1 vm2 vm3 vm4
+  let worst = 0
+  let step  = 0
+  while step < 9
+    let start = 43u + step*4u
+    let stop  = start + 0.9u
+    let level = -1
+    meas tran level avg i($meter) from=$&start to=$&stop
+    let worst = max(worst, abs(level - centre[index]))
+    let step  = step + 1
+  end
+  let deviation[index] = worst/centre[index]*100
+  let index = index + 1
+end
+
+* ============================================================================
+* Figures
+* ============================================================================
+
+if running
+  let index = 0
+  while index < 4
+    let percent = deviation[index]
+    echo deviation_pct = $&percent
+    let index = index + 1
+  end
+else
+  echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo deviation_pct = 100
+end
+.endc
+
+.end

@@ -1,0 +1,317 @@
+# ----------------------------------------------------------------------------
+# trim.tcl    Trim at 27 C, then output error at corner
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts ngspice.tcl]
+source [file join $root scripts trim.tcl]
+
+# ============================================================================
+# Bench settings
+# ============================================================================
+
+set target        10e-6
+set sweep_vdd     1.8
+set sweep_temp    27
+set ramp_end      6e-6
+set first_window  30e-6
+set code_window   8e-6
+set average       2e-6
+set settle        5e-6
+set final_stop    40e-6
+set step          20n
+set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank}
+set codes         $shim::trim::codes
+
+# ============================================================================
+# Helpers
+# ============================================================================
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc seconds {value} {
+    format %.6g $value
+}
+
+proc analysis_temp {logfile} {
+    if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} [read_text $logfile] -> temp]} {
+        error "no analysis temperature in $logfile"
+    }
+    return $temp
+}
+
+proc fail_figure {code reason} {
+    if {$code ne ""} {
+        puts "code = $code"
+    }
+    puts "error_pct = $shim::trim::failing_pct"
+    puts stderr "trim: no trimmed figure, $reason"
+    exit 0
+}
+
+# Each output drives a diode-connected nfet_01v8 with estimated wire
+# capacitance, measured through a 0 V ammeter. Both decks integrate with
+# Gear, because trapezoidal integration rings from one time step to the next
+# on these loads and reads as an output that never settles.
+proc load_lines {} {
+    set lines {}
+    foreach k {1 2 3 4} {
+        lappend lines "vm$k o$k l$k 0"
+        lappend lines "cw$k o$k 0 0.2p"
+        lappend lines "xl$k l$k l$k 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    }
+    join $lines \n
+}
+
+try {
+
+    # ========================================================================
+    # Inputs
+    # ========================================================================
+
+    set header  [require_env SIGNOFF_HEADER]
+    set netlist [require_env SIGNOFF_NETLIST]
+    set folder  [require_env SIGNOFF_DIR]
+    set corner  [require_env SIGNOFF_CORNER]
+    set vdd     [require_env SIGNOFF_VDD]
+    set temp    [require_env SIGNOFF_TEMP]
+    set top     [file join $root spice shim_bias.spice]
+
+    foreach path [list $header $netlist $top] {
+        if {![file exists $path]} {
+            error "missing input file $path"
+        }
+    }
+
+    # The bench simulates the whole reference, so every leaf block must come
+    # from the netlist that sign-off supplies and never from elsewhere.
+    set defined [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} [read_text $netlist]]
+    set defined [lmap {whole name} $defined {string tolower $name}]
+    set absent  [lmap cell $leaf_cells {if {$cell in $defined} continue; set cell}]
+    if {[llength $absent]} {
+        error "$netlist does not define [join $absent {, }]"
+    }
+
+    # The final run takes its supply from the header, so it must be the corner's.
+    set header_text [read_text $header]
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header_text -> header_vdd]} {
+        error "$header sets no vdd"
+    }
+    if {![shim::ngspice::is_number $header_vdd] || ![shim::ngspice::is_number $vdd]
+            || abs($header_vdd - $vdd) > 1e-9} {
+        error "$header sets vdd to $header_vdd, not the corner's $vdd"
+    }
+
+    set includes [join [list \
+        ".include $header" \
+        ".include $netlist" \
+        ".include $top"] \n]
+
+    # ========================================================================
+    # Code sweep at 27 C and 1.8 V
+    # ========================================================================
+
+    # The trim bus counts up from code 0, one code a window. Bit i first rises
+    # when code 2^i starts and toggles every 2^i windows after that.
+    set window_end {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend window_end [expr {$ramp_end + $first_window + $code * $code_window}]
+    }
+    set sweep_stop [lindex $window_end end]
+
+    set bits {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set span  [expr {(1 << $bit) * $code_window}]
+        set delay [expr {$ramp_end + $first_window + ((1 << $bit) - 1) * $code_window}]
+        lappend bits [format "vbit%d b%d 0 pulse(0 {vsweep} %s 1n 1n %s %s)" \
+            $bit $bit [seconds $delay] [seconds [expr {$span - 1e-9}]] [seconds [expr {2 * $span}]]]
+        lappend bits "rbit$bit b$bit t$bit 1k"
+    }
+
+    set measures {}
+    set wanted   {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set end [lindex $window_end $code]
+        lappend measures [format "meas tran mlate%d avg imean from=%s to=%s" \
+            $code [seconds [expr {$end - $average}]] [seconds $end]]
+        lappend measures [format "meas tran mearly%d avg imean from=%s to=%s" \
+            $code [seconds [expr {$end - 2 * $average}]] [seconds [expr {$end - $average}]]]
+        lappend measures "echo \"iout_c$code = \$&mlate$code\""
+        lappend measures "echo \"early_c$code = \$&mearly$code\""
+        lappend wanted iout_c$code early_c$code
+    }
+
+    set sweep_deck [join [list \
+        "shim-bias trim code sweep" \
+        $includes \
+        "" \
+        "* sweep conditions, apart from the corner's own supply and temperature" \
+        ".temp $sweep_temp" \
+        ".param vsweep=$sweep_vdd" \
+        "" \
+        "* supply and enable" \
+        "vsup vs 0 pwl(0 0 1u 0 [seconds $ramp_end] {vsweep})" \
+        "rsup vs vd 1" \
+        "ren vs en 1k" \
+        "" \
+        "* trim bus" \
+        [join $bits \n] \
+        "" \
+        "* reference and loads" \
+        "xdut vd 0 en t4 t3 t2 t1 t0 o1 o2 o3 o4 shim_bias" \
+        [load_lines] \
+        "" \
+        ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
+        ".options method=gear" \
+        ".control" \
+        "tran $step [seconds $sweep_stop] 0 $step" \
+        "let imean = (i(vm1) + i(vm2) + i(vm3) + i(vm4)) / 4" \
+        [join $measures \n] \
+        ".endc" \
+        ".end"] \n]
+
+    set started [clock milliseconds]
+    set result [shim::ngspice::run $folder sweep $sweep_deck $wanted]
+    set sweep_temp_run [analysis_temp [file join $folder sweep.log]]
+    if {abs($sweep_temp_run - $sweep_temp) > 1e-6} {
+        error "code sweep ran at $sweep_temp_run C, not $sweep_temp C"
+    }
+
+    set sweep   {}
+    set earlier {}
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend sweep   [list $code [dict get $result iout_c$code]]
+        lappend earlier [list $code [dict get $result early_c$code]]
+    }
+
+    set dead {}
+    foreach row $sweep previous $earlier {
+        if {[lindex $row 1] <= 0 || [lindex $previous 1] <= 0} {
+            lappend dead [lindex $row 0]
+        }
+    }
+    if {[llength $dead]} {
+        fail_figure {} "the code sweep carries no current at code [join $dead {, }]"
+    }
+
+    set sweep_file [file join $folder sweep.txt]
+    shim::trim::write_sweep $sweep_file $sweep [join [list \
+        "trim code sweep of shim_bias, corner $corner" \
+        "$sweep_temp C, $sweep_vdd V, mean of four outputs"] \n]
+
+    set unsettled [shim::trim::unsettled $sweep $earlier]
+    if {[llength $unsettled]} {
+        set currents [lmap row $sweep {expr {[lindex $row 1] * 1e6}}]
+        fail_figure {} [format "the code sweep, from %.4g uA to %.4g uA, still moves by more than %s %% at code %s" \
+            [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents] \
+            $shim::trim::settle_pct [join $unsettled {, }]]
+    }
+
+    for {set code 1} {$code < $codes} {incr code} {
+        if {[lindex $sweep $code 1] <= [lindex $sweep [expr {$code - 1}] 1]} {
+            puts stderr "trim: note: the sweep does not rise from code [expr {$code - 1}] to $code"
+        }
+    }
+
+    # ========================================================================
+    # Chosen code
+    # ========================================================================
+
+    set chosen [shim::trim::pick_file $sweep_file $target]
+
+    # ========================================================================
+    # Outputs at the corner's supply
+    # ========================================================================
+
+    set pins {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        if {($chosen >> $bit) & 1} {
+            lappend pins "rbit$bit vs t$bit 1k"
+        } else {
+            lappend pins "rbit$bit 0 t$bit 1k"
+        }
+    }
+
+    set measures {}
+    set wanted   {}
+    foreach k {1 2 3 4} {
+        lappend measures [format "meas tran mavg%d avg i(vm%d) from=%s to=%s" \
+            $k $k [seconds [expr {$final_stop - $average}]] [seconds $final_stop]]
+        lappend measures [format "meas tran mswing%d pp i(vm%d) from=%s to=%s" \
+            $k $k [seconds [expr {$final_stop - $settle}]] [seconds $final_stop]]
+        lappend measures "echo \"iout$k = \$&mavg$k\""
+        lappend measures "echo \"swing$k = \$&mswing$k\""
+        lappend wanted iout$k swing$k
+    }
+
+    set final_deck [join [list \
+        "shim-bias outputs at the chosen trim code" \
+        $includes \
+        "" \
+        "* supply and enable" \
+        "vsup vs 0 pwl(0 0 1u 0 [seconds $ramp_end] {vdd})" \
+        "rsup vs vd 1" \
+        "ren vs en 1k" \
+        "" \
+        "* trim code $chosen, high pins follow the supply" \
+        [join $pins \n] \
+        "" \
+        "* reference and loads" \
+        "xdut vd 0 en t4 t3 t2 t1 t0 o1 o2 o3 o4 shim_bias" \
+        [load_lines] \
+        "" \
+        ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
+        ".options method=gear" \
+        ".control" \
+        "tran $step [seconds $final_stop] 0 $step" \
+        [join $measures \n] \
+        ".endc" \
+        ".end"] \n]
+
+    set result [shim::ngspice::run $folder final $final_deck $wanted]
+    set final_temp_run [analysis_temp [file join $folder final.log]]
+    if {abs($final_temp_run - $temp) > 1e-6} {
+        error "final run at $final_temp_run C, not at the corner's $temp C"
+    }
+    puts stderr [format "trim: %.1f s for both runs" \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+    # ========================================================================
+    # Figure
+    # ========================================================================
+
+    if {$final_stop - $ramp_end < 30e-6} {
+        error "final run ends less than 30 us after the supply ramp"
+    }
+
+    set outputs {}
+    foreach k {1 2 3 4} {
+        lappend outputs [list [dict get $result iout$k] [dict get $result swing$k]]
+    }
+    set verdict [shim::trim::judge $outputs $target]
+    if {[llength [dict get $verdict reasons]]} {
+        fail_figure $chosen [join [dict get $verdict reasons] {, }]
+    }
+
+    puts "code = $chosen"
+    foreach k {1 2 3 4} {
+        puts [format "iout%d_ua = %.4f" $k [expr {[dict get $result iout$k] * 1e6}]]
+    }
+    puts [format "error_pct = %.4f" [dict get $verdict error_pct]]
+
+} on error {message} {
+    puts stderr "trim: $message"
+    exit 1
+}

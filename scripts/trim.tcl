@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# trim.tcl    Trim code choice from a code sweep
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval shim::trim {
+    variable codes        32
+    variable current_low  5e-6
+    variable current_high 15e-6
+    variable settle_pct   0.2
+    variable failing_pct  100
+    variable number       {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    namespace export pick pick_file read_sweep write_sweep unsettled judge
+}
+
+# ============================================================================
+# Sweep checks
+# ============================================================================
+
+proc shim::trim::check_row {code current where} {
+    variable codes
+    variable number
+    if {![regexp {^[0-9]+$} $code]} {
+        error "$where: code '$code' is not a whole number"
+    }
+    scan $code %d code
+    if {$code >= $codes} {
+        error "$where: code $code is outside 0 to [expr {$codes - 1}]"
+    }
+    if {![regexp -- $number $current]} {
+        error "$where: current '$current' is not a number"
+    }
+    if {$current <= 0} {
+        error "$where: current $current is not positive"
+    }
+    return [list $code [expr {double($current)}]]
+}
+
+proc shim::trim::check_sweep {sweep} {
+    variable codes
+    if {[llength $sweep] == 0} {
+        error "empty sweep"
+    }
+
+    set seen [dict create]
+    set rows {}
+    set index 0
+    foreach row $sweep {
+        incr index
+        if {[llength $row] != 2} {
+            error "sweep row $index: expected code and current, got '$row'"
+        }
+        lassign [check_row {*}$row "sweep row $index"] code current
+        if {[dict exists $seen $code]} {
+            error "sweep row $index: code $code repeated"
+        }
+        dict set seen $code $current
+        lappend rows [list $code $current]
+    }
+
+    set missing {}
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $seen $code]} {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing]} {
+        error "sweep lacks code [join $missing {, }]"
+    }
+    return [lsort -integer -index 0 $rows]
+}
+
+# ============================================================================
+# Code choice
+# ============================================================================
+
+proc shim::trim::pick {sweep {target 10e-6}} {
+    variable number
+    if {![regexp -- $number $target] || $target <= 0} {
+        error "target '$target' is not a positive number"
+    }
+
+    # A tie goes to the lower code, which is met first in ascending order.
+    set best     {}
+    set distance {}
+    foreach row [check_sweep $sweep] {
+        lassign $row code current
+        set offset [expr {abs($current - $target)}]
+        if {$best eq "" || $offset < $distance} {
+            set best     $code
+            set distance $offset
+        }
+    }
+    return $best
+}
+
+# ============================================================================
+# Sweep files
+# ============================================================================
+
+proc shim::trim::read_sweep {path} {
+    if {![file exists $path]} {
+        error "sweep file not found: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            error "$path:$lineno: expected 'code current', got '$line'"
+        }
+        lappend rows [check_row {*}$fields "$path:$lineno"]
+    }
+    if {[llength $rows] == 0} {
+        error "empty sweep in $path"
+    }
+    return $rows
+}
+
+proc shim::trim::pick_file {path {target 10e-6}} {
+    set rows [read_sweep $path]
+    try {
+        return [pick $rows $target]
+    } on error {message} {
+        error "$path: $message"
+    }
+}
+
+proc shim::trim::write_sweep {path sweep {header {}}} {
+    set rows [check_sweep $sweep]
+    set channel [open $path w]
+    foreach line [split $header \n] {
+        if {$line ne ""} {
+            puts $channel "# $line"
+        }
+    }
+    puts $channel [format "# %-4s  %s" code "current (A)"]
+    foreach row $rows {
+        puts $channel [format "%-6d  %.6e" {*}$row]
+    }
+    close $channel
+}
+
+# ============================================================================
+# Settling and trimmed error
+# ============================================================================
+
+# Codes whose current moved by more than pct percent between two averaging
+# windows, given as two sweeps of the same codes
+proc shim::trim::unsettled {sweep earlier {pct {}}} {
+    variable settle_pct
+    if {$pct eq ""} {
+        set pct $settle_pct
+    }
+    set late  [check_sweep $sweep]
+    set early [check_sweep $earlier]
+    set codes {}
+    foreach row $late previous $early {
+        lassign $row code current
+        if {abs($current - [lindex $previous 1]) > $pct / 100.0 * $current} {
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+# Each output is a pair of its mean current and its peak-to-peak movement
+# over the settling window. The result holds the worst error from the target
+# in percent, or the failing value with the reasons when an output is out of
+# its window or still moving.
+proc shim::trim::judge {outputs {target 10e-6}} {
+    variable number
+    variable current_low
+    variable current_high
+    variable settle_pct
+    variable failing_pct
+
+    if {[llength $outputs] == 0} {
+        error "no outputs to judge"
+    }
+    if {![regexp -- $number $target] || $target <= 0} {
+        error "target '$target' is not a positive number"
+    }
+
+    set worst   0.0
+    set reasons {}
+    set index   0
+    foreach output $outputs {
+        incr index
+        if {[llength $output] != 2} {
+            error "output $index: expected current and movement, got '$output'"
+        }
+        lassign $output current swing
+        foreach value [list $current $swing] {
+            if {![regexp -- $number $value]} {
+                error "output $index: '$value' is not a number"
+            }
+        }
+        if {$current < $current_low || $current > $current_high} {
+            lappend reasons [format "IOUT%d at %.4g uA is outside %.4g uA to %.4g uA" \
+                $index [expr {$current * 1e6}] [expr {$current_low * 1e6}] [expr {$current_high * 1e6}]]
+            continue
+        }
+        if {abs($swing) > $settle_pct / 100.0 * $current} {
+            lappend reasons [format "IOUT%d still moves by %.3f %%" \
+                $index [expr {abs($swing) / $current * 100}]]
+            continue
+        }
+        set worst [expr {max($worst, abs($current - $target) / $target * 100)}]
+    }
+
+    if {[llength $reasons]} {
+        return [dict create error_pct $failing_pct reasons $reasons]
+    }
+    return [dict create error_pct $worst reasons {}]
+}
+
+package provide shim::trim 1.0

@@ -1,0 +1,35 @@
+* ----------------------------------------------------------------------------
+* shim_bias.spice    Top level of the shim-bias reference
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* shim_bias_split: start-up block on its own supply pins
+* ============================================================================
+
+.subckt shim_bias_split VDD VSS VDDSU VSSSU EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IOUT1 IOUT2 IOUT3 IOUT4
+
+xstartup VDDSU VSSSU EN PG NG shim_startup
+xcore    VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shim_core
+xcascode VDD PG PC NC shim_cascode
+xoutbank VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4 shim_outbank
+
+* wire loads between blocks, estimated
+cpg PG VSS 200f
+cpc PC VSS 200f
+cnc NC VSS 50f
+cng NG VSS 50f
+
+.ends shim_bias_split
+
+* ============================================================================
+* shim_bias: the product
+* ============================================================================
+
+.subckt shim_bias VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IOUT1 IOUT2 IOUT3 IOUT4
+
+xsplit VDD VSS VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ IOUT1 IOUT2 IOUT3 IOUT4 shim_bias_split
+
+.ends shim_bias

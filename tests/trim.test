@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# trim.test    Trim code choice from code sweeps
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join [file dirname $here] scripts trim.tcl]
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# Code c carries 4 uA x 1.06^c, so 5 uA, 10 uA and 20 uA fall on codes 4, 16
+# and 28, and a current or target wrong by a factor of 2 moves the answer by
+# 12 codes.
+proc known_sweep {{scale 1.0}} {
+    set rows {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend rows [list $code [expr {$scale * 4e-6 * pow(1.06, $code)}]]
+    }
+    return $rows
+}
+
+# ============================================================================
+# Known answers
+# ============================================================================
+
+test trim-known-file {a 6 % sweep trims to code 16} -body {
+    shim::trim::pick_file [case trim_known.txt]
+} -result 16
+
+test trim-known-list {the same sweep in memory trims to code 16} -body {
+    shim::trim::pick [known_sweep]
+} -result 16
+
+test trim-default-target {the default target is 10 uA} -body {
+    list [shim::trim::pick [known_sweep]] [shim::trim::pick [known_sweep] 10e-6]
+} -result {16 16}
+
+test trim-half-target {a 5 uA target picks code 4} -body {
+    shim::trim::pick_file [case trim_known.txt] 5e-6
+} -result 4
+
+test trim-double-target {a 20 uA target picks code 28} -body {
+    shim::trim::pick_file [case trim_known.txt] 20e-6
+} -result 28
+
+test trim-double-current {doubled currents reach 10 uA at code 4} -body {
+    shim::trim::pick [known_sweep 2.0]
+} -result 4
+
+test trim-unsorted {row order does not matter} -body {
+    shim::trim::pick_file [case trim_unsorted.txt]
+} -result 16
+
+test trim-read-values {rows are read as code and current} -body {
+    set rows [shim::trim::read_sweep [case trim_known.txt]]
+    list [llength $rows] [lindex $rows 0 0] [format %.6e [lindex $rows 0 1]] \
+        [lindex $rows 16 0] [format %.6e [lindex $rows 16 1]]
+} -result {32 0 4.000000e-06 16 1.016141e-05}
+
+# ============================================================================
+# Unequal neighbours
+# ============================================================================
+
+test trim-nearer-lower {9.92 uA at code 20 beats 10.22 uA at code 21} -body {
+    shim::trim::pick_file [case trim_nearer_lower.txt]
+} -result 20
+
+test trim-nearer-upper {10.06 uA at code 12 beats 9.77 uA at code 11} -body {
+    shim::trim::pick_file [case trim_nearer_upper.txt]
+} -result 12
+
+test trim-tie-lower {an exact tie goes to the lower code} -body {
+    set rows {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend rows [list $code [expr {0.25 + 0.5 * $code}]]
+    }
+    shim::trim::pick $rows 1.0
+} -result 1
+
+# ============================================================================
+# Refused sweeps
+# ============================================================================
+
+test trim-missing-file {a sweep file that is not there fails} -body {
+    shim::trim::pick_file [case trim_no_such_sweep.txt]
+} -returnCodes error -match glob -result {sweep file not found: *trim_no_such_sweep.txt}
+
+test trim-empty-file {an empty file fails} -body {
+    shim::trim::pick_file [case trim_empty.txt]
+} -returnCodes error -match glob -result {empty sweep in *trim_empty.txt}
+
+test trim-comments-only {a file of comments alone fails} -body {
+    shim::trim::pick_file [case trim_comments_only.txt]
+} -returnCodes error -match glob -result {empty sweep in *trim_comments_only.txt}
+
+test trim-empty-list {an empty list fails} -body {
+    shim::trim::pick {}
+} -returnCodes error -result {empty sweep}
+
+test trim-missing-code {a sweep without code 17 fails} -body {
+    shim::trim::pick_file [case trim_missing_code.txt]
+} -returnCodes error -match glob -result {*sweep lacks code 17}
+
+test trim-repeated-code {a sweep with code 9 twice fails} -body {
+    shim::trim::pick_file [case trim_repeated_code.txt]
+} -returnCodes error -match glob -result {*code 9 repeated}
+
+test trim-garbled-line {a row with a third field fails} -body {
+    shim::trim::pick_file [case trim_garbled.txt]
+} -returnCodes error -match glob -result {*trim_garbled.txt:15: expected 'code current'*}
+
+test trim-nonnumeric {a current that is not a number fails} -body {
+    shim::trim::pick_file [case trim_nonnumeric.txt]
+} -returnCodes error -match glob -result {*trim_nonnumeric.txt:15: current '8.O48786e-06' is not a number}
+
+test trim-negative {a negative current fails} -body {
+    shim::trim::pick_file [case trim_negative.txt]
+} -returnCodes error -match glob -result {*trim_negative.txt:15: current -8.048786e-06 is not positive}
+
+test trim-zero {a zero current fails} -body {
+    shim::trim::pick_file [case trim_zero.txt]
+} -returnCodes error -match glob -result {*trim_zero.txt:15: current 0 is not positive}
+
+test trim-code-range {code 32 fails} -body {
+    shim::trim::pick_file [case trim_code_range.txt]
+} -returnCodes error -match glob -result {*trim_code_range.txt:34: code 32 is outside 0 to 31}
+
+test trim-short-row {a list row without a current fails} -body {
+    shim::trim::pick [lreplace [known_sweep] 5 5 {5}]
+} -returnCodes error -result {sweep row 6: expected code and current, got '5'}
+
+test trim-bad-target {a zero target fails} -body {
+    shim::trim::pick [known_sweep] 0
+} -returnCodes error -result {target '0' is not a positive number}
+
+# ============================================================================
+# Sweep files
+# ============================================================================
+
+test trim-write-read {a written sweep reads back and trims the same} -setup {
+    set path [makeFile {} trim_written_sweep.txt]
+} -body {
+    shim::trim::write_sweep $path [known_sweep] "trim code sweep\n27 C, 1.8 V"
+    list [shim::trim::pick_file $path] [llength [shim::trim::read_sweep $path]]
+} -cleanup {
+    removeFile trim_written_sweep.txt
+} -result {16 32}
+
+test trim-write-refuses {a sweep with a missing code is not written} -setup {
+    set path [file join [temporaryDirectory] trim_refused_sweep.txt]
+    file delete $path
+} -body {
+    list [catch {shim::trim::write_sweep $path [lrange [known_sweep] 0 30]} message] \
+        $message [file exists $path]
+} -result {1 {sweep lacks code 31} 0}
+
+# ============================================================================
+# Settling and trimmed error
+# ============================================================================
+
+proc scaled_row {rows code factor} {
+    lset rows $code 1 [expr {[lindex $rows $code 1] * $factor}]
+    return $rows
+}
+
+test trim-settled {equal windows leave no code unsettled} -body {
+    shim::trim::unsettled [known_sweep] [known_sweep]
+} -result {}
+
+test trim-unsettled-both {a 0.3 % move is caught whether it rises or falls} -body {
+    set earlier [scaled_row [known_sweep] 7 0.997]
+    set earlier [scaled_row $earlier 20 1.003]
+    shim::trim::unsettled [known_sweep] $earlier
+} -result {7 20}
+
+test trim-unsettled-small {a 0.1 % move passes} -body {
+    shim::trim::unsettled [known_sweep] [scaled_row [known_sweep] 7 0.999]
+} -result {}
+
+test trim-judge-known {the worst output sets the error} -body {
+    set verdict [shim::trim::judge {{10.1e-6 1e-10} {9.8e-6 1e-10} {10.05e-6 0} {10e-6 0}}]
+    list [format %.6f [dict get $verdict error_pct]] [dict get $verdict reasons]
+} -result {2.000000 {}}
+
+test trim-judge-high-first {a high worst output first gives 3 %} -body {
+    format %.6f [dict get [shim::trim::judge {{10.3e-6 0} {9.8e-6 0} {10e-6 0} {10e-6 0}}] error_pct]
+} -result 3.000000
+
+test trim-judge-low-last {a low worst output last gives 3 %} -body {
+    format %.6f [dict get [shim::trim::judge {{10.2e-6 0} {10e-6 0} {10e-6 0} {9.7e-6 0}}] error_pct]
+} -result 3.000000
+
+test trim-judge-target {the error is taken from the given target} -body {
+    format %.6f [dict get [shim::trim::judge {{10.3e-6 0} {10e-6 0}} 20e-6] error_pct]
+} -result 50.000000
+
+test trim-judge-low {an output below 5 uA gives the failing value} -body {
+    shim::trim::judge {{10e-6 0} {10e-6 0} {4.9e-6 0} {10e-6 0}}
+} -result {error_pct 100 reasons {{IOUT3 at 4.9 uA is outside 5 uA to 15 uA}}}
+
+test trim-judge-high {an output above 15 uA gives the failing value} -body {
+    shim::trim::judge {{15.1e-6 0} {10e-6 0} {10e-6 0} {10e-6 0}}
+} -result {error_pct 100 reasons {{IOUT1 at 15.1 uA is outside 5 uA to 15 uA}}}
+
+test trim-judge-moving {an output moving by 0.25 % gives the failing value} -body {
+    shim::trim::judge {{10e-6 0} {10e-6 2.5e-8} {10e-6 0} {10e-6 0}}
+} -result {error_pct 100 reasons {{IOUT2 still moves by 0.250 %}}}
+
+test trim-judge-quiet {an output moving by 0.15 % passes} -body {
+    dict get [shim::trim::judge {{10e-6 0} {10e-6 1.5e-8} {10e-6 0} {10.1e-6 0}}] reasons
+} -result {}
+
+test trim-judge-empty {no outputs fail} -body {
+    shim::trim::judge {}
+} -returnCodes error -result {no outputs to judge}
+
+test trim-judge-short {an output without its movement fails} -body {
+    shim::trim::judge {{10e-6 0} {10e-6}}
+} -returnCodes error -result {output 2: expected current and movement, got '10e-6'}
+
+test trim-judge-garbled {a movement that is not a number fails} -body {
+    shim::trim::judge {{10e-6 0} {10e-6 nan}}
+} -returnCodes error -result {output 2: 'nan' is not a number}
+
+cleanupTests
