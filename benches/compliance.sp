@@ -5,21 +5,17 @@ shim-bias compliance bench
 
 .include spice/shim_bias.spice
 .include benches/load.spice
+.include benches/trim_bus.spice
 
 .option method=gear
 
 * ============================================================================
-* Supply, enable and trim
+* Supply and enable
 * ============================================================================
 
-vsup   vramp 0     pwl(0 0 5u {vdd})
-rsup   vramp vdd   1
-ren    vramp en    1k
-rtrim4 vramp trim4 1k
-rtrim3 trim3 0     1k
-rtrim2 trim2 0     1k
-rtrim1 trim1 0     1k
-rtrim0 trim0 0     1k
+vsup vramp 0   pwl(0 0 5u {vdd})
+rsup vramp vdd 1
+ren  vramp en  1k
 
 * ============================================================================
 * Output staircase
@@ -92,24 +88,9 @@ tran 20n 76u 0 20n
 * Running check at VDD/2
 * ============================================================================
 
-* The core is judged running when every swept output sits between 5 uA and
-* 15 uA over the last 2 us before the staircase and moves less than 0.2%
-* over the last 5 us. Each measure starts from a sentinel so that a failed
-* meas cannot pass.
-let centre  = vector(4)
-let running = 1
-let index   = 0
-foreach meter vm1 vm2 vm3 vm4
-  let late = -1
-  let high = 1
-  let low  = -1
-  meas tran late avg i($meter) from=38u to=40u
-  meas tran high max i($meter) from=35u to=40u
-  meas tran low  min i($meter) from=35u to=40u
-  let centre[index] = late
-  let running = running * (late ge 5e-6) * (late le 15e-6) * ((high - low) lt 0.002*late)
-  let index = index + 1
-end
+let ending = 40u
+.include benches/settled.inc
+let centre = final
 
 * ============================================================================
 * Deviation from the VDD/2 value

@@ -5,72 +5,37 @@ shim-bias mismatch bench
 
 .include spice/shim_bias.spice
 .include benches/load.spice
+.include benches/trim_bus.spice
 
 .option method=gear
 
 * ============================================================================
-* Supply, enable and trim
+* Supply and enable
 * ============================================================================
 
 vsup   vramp 0     pwl(0 0 5u {vdd})
 rsup   vramp vdd   1
 ren    vramp en    1k
-rtrim4 vramp trim4 1k
-rtrim3 trim3 0     1k
-rtrim2 trim2 0     1k
-rtrim1 trim1 0     1k
-rtrim0 trim0 0     1k
 
 * ============================================================================
 * Reference and loads
 * ============================================================================
 
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
-
-vm1 out1 load1 0
-vm2 out2 load2 0
-vm3 out3 load3 0
-vm4 out4 load4 0
-xload1 load1 0 shim_load
-xload2 load2 0 shim_load
-xload3 load3 0 shim_load
-xload4 load4 0 shim_load
+.include benches/outputs.spice
 
 .control
 save i(vm1) i(vm2) i(vm3) i(vm4)
 tran 20n 40u 0 20n
 
 * ============================================================================
-* Running check
-* ============================================================================
-
-* The core is judged running when every output sits between 5 uA and 15 uA
-* over the last 2 us and moves less than 0.2% over the last 5 us. Each
-* measure starts from a sentinel so that a failed meas cannot pass.
-let final   = vector(4)
-let running = 1
-let index   = 0
-foreach meter vm1 vm2 vm3 vm4
-  let late = -1
-  let high = 1
-  let low  = -1
-  meas tran late avg i($meter) from=38u to=40u
-  meas tran high max i($meter) from=35u to=40u
-  meas tran low  min i($meter) from=35u to=40u
-  let final[index] = late
-  let running = running * (late ge 5e-6) * (late le 15e-6) * ((high - low) lt 0.002*late)
-  let index = index + 1
-end
-
-* ============================================================================
-* Spread
-* ============================================================================
-
-let spread = (vecmax(final) - vecmin(final))/mean(final)*100
-
-* ============================================================================
 * Figures
 * ============================================================================
+
+let ending = 40u
+.include benches/settled.inc
+
+let spread = (vecmax(final) - vecmin(final))/mean(final)*100
 
 if running
   echo spread_pct = $&spread
