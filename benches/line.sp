@@ -17,19 +17,19 @@ shim-bias line bench
 * 1.62 V, holds until the reference has settled at 40 us and then steps up
 * to 1.98 V in four steps of 5 us each. Enable and the trim bus follow the
 * supply.
-vsup   vramp 0     pwl(0      0
-+                      5u     1.62
-+                      40u    1.62
-+                      40.5u  1.71
-+                      45u    1.71
-+                      45.5u  1.80
-+                      50u    1.80
-+                      50.5u  1.89
-+                      55u    1.89
-+                      55.5u  1.98
-+                      60u    1.98)
-rsup   vramp vdd   1
-ren    vramp en    1k
+vsup vramp 0   pwl(0      0
++                  5u     1.62
++                  40u    1.62
++                  40.5u  1.71
++                  45u    1.71
++                  45.5u  1.80
++                  50u    1.80
++                  50.5u  1.89
++                  55u    1.89
++                  55.5u  1.98
++                  60u    1.98)
+rsup vramp vdd 1
+ren  vramp en  1k
 
 * ============================================================================
 * Reference and loads

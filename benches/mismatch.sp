@@ -13,9 +13,9 @@ shim-bias mismatch bench
 * Supply and enable
 * ============================================================================
 
-vsup   vramp 0     pwl(0 0 5u {vdd})
-rsup   vramp vdd   1
-ren    vramp en    1k
+vsup vramp 0   pwl(0 0 5u {vdd})
+rsup vramp vdd 1
+ren  vramp en  1k
 
 * ============================================================================
 * Reference and loads

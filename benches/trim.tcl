@@ -61,20 +61,6 @@ proc fail_figure {code reason} {
     exit 0
 }
 
-# Each output drives a diode-connected nfet_01v8 with estimated wire
-# capacitance, measured through a 0 V ammeter. Both decks integrate with
-# Gear, because trapezoidal integration rings from one time step to the next
-# on these loads and reads as an output that never settles.
-proc load_lines {} {
-    set lines {}
-    foreach k {1 2 3 4} {
-        lappend lines "vm$k o$k l$k 0"
-        lappend lines "cw$k o$k 0 0.2p"
-        lappend lines "xl$k l$k l$k 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-    }
-    join $lines \n
-}
-
 try {
 
     # ========================================================================
@@ -114,10 +100,13 @@ try {
         error "$header sets vdd to $header_vdd, not the corner's $vdd"
     }
 
+    # Both decks integrate with Gear, because trapezoidal integration rings
+    # on the output loads and reads as an output that never settles.
     set includes [join [list \
         ".include $header" \
         ".include $netlist" \
-        ".include $top"] \n]
+        ".include $top" \
+        ".include [file join $root benches load.spice]"] \n]
 
     # ========================================================================
     # Code sweep at 27 C and 1.8 V
@@ -137,7 +126,7 @@ try {
         set delay [expr {$ramp_end + $first_window + ((1 << $bit) - 1) * $code_window}]
         lappend bits [format "vbit%d b%d 0 pulse(0 {vsweep} %s 1n 1n %s %s)" \
             $bit $bit [seconds $delay] [seconds [expr {$span - 1e-9}]] [seconds [expr {2 * $span}]]]
-        lappend bits "rbit$bit b$bit t$bit 1k"
+        lappend bits "rbit$bit b$bit trim$bit 1k"
     }
 
     set measures {}
@@ -162,16 +151,16 @@ try {
         ".param vsweep=$sweep_vdd" \
         "" \
         "* supply and enable" \
-        "vsup vs 0 pwl(0 0 1u 0 [seconds $ramp_end] {vsweep})" \
-        "rsup vs vd 1" \
-        "ren vs en 1k" \
+        "vsup vramp 0 pwl(0 0 1u 0 [seconds $ramp_end] {vsweep})" \
+        "rsup vramp vdd 1" \
+        "ren vramp en 1k" \
         "" \
         "* trim bus" \
         [join $bits \n] \
         "" \
         "* reference and loads" \
-        "xdut vd 0 en t4 t3 t2 t1 t0 o1 o2 o3 o4 shim_bias" \
-        [load_lines] \
+        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias" \
+        ".include [file join $root benches outputs.spice]" \
         "" \
         ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
         ".options method=gear" \
@@ -235,15 +224,6 @@ try {
     # Outputs at the corner's supply
     # ========================================================================
 
-    set pins {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        if {($chosen >> $bit) & 1} {
-            lappend pins "rbit$bit vs t$bit 1k"
-        } else {
-            lappend pins "rbit$bit 0 t$bit 1k"
-        }
-    }
-
     set measures {}
     set wanted   {}
     foreach k {1 2 3 4} {
@@ -261,16 +241,17 @@ try {
         $includes \
         "" \
         "* supply and enable" \
-        "vsup vs 0 pwl(0 0 1u 0 [seconds $ramp_end] {vdd})" \
-        "rsup vs vd 1" \
-        "ren vs en 1k" \
+        "vsup vramp 0 pwl(0 0 1u 0 [seconds $ramp_end] {vdd})" \
+        "rsup vramp vdd 1" \
+        "ren vramp en 1k" \
         "" \
-        "* trim code $chosen, high pins follow the supply" \
-        [join $pins \n] \
+        "* trim bus at the chosen code" \
+        ".include [file join $root benches trim_bus.spice]" \
+        ".param code = $chosen" \
         "" \
         "* reference and loads" \
-        "xdut vd 0 en t4 t3 t2 t1 t0 o1 o2 o3 o4 shim_bias" \
-        [load_lines] \
+        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias" \
+        ".include [file join $root benches outputs.spice]" \
         "" \
         ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
         ".options method=gear" \
