@@ -1,0 +1,78 @@
+shim-bias headroom bench
+* ----------------------------------------------------------------------------
+* headroom.sp    Voltage drops along the input branch
+* ----------------------------------------------------------------------------
+
+.include spice/shim_bias.spice
+.include benches/load.spice
+.include benches/trim_bus.spice
+
+.option method=gear
+
+* ============================================================================
+* Supply and enable
+* ============================================================================
+
+vsup vramp 0   pwl(0 0 5u {vdd})
+rsup vramp vdd 1
+ren  vramp en  1k
+
+* ============================================================================
+* Reference and loads
+* ============================================================================
+
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+.include benches/outputs.spice
+
+.control
+save i(vm1) i(vm2) i(vm3) i(vm4) v(vdd) v(xdut.xsplit.pg) v(xdut.xsplit.pc)
++ v(xdut.xsplit.xcascode.a) v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.s)
+tran 20n 40u 0 20n
+
+* ============================================================================
+* Drops at the settled operating point
+* ============================================================================
+
+let ending = 40u
+.include benches/settled.inc
+
+* The input branch runs from VDD through MPA (drain A), MPCA, PG, RC, PC,
+* MNC2, X, MN2 and S to RS. MNC2 takes up whatever the other elements leave
+* of the supply, so its drain-source voltage is the branch's slack.
+let mirror = vector(5)
+let index  = 0
+foreach drop v(vdd)-v(xdut.xsplit.pg) v(vdd)-v(xdut.xsplit.xcascode.a) v(xdut.xsplit.pg)-v(xdut.xsplit.pc) v(xdut.xsplit.pc)-v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.x)-v(xdut.xsplit.xcore.s)
+  let level = -1
+  let across = $drop
+  meas tran level avg across from=38u to=40u
+  let mirror[index] = level*1000
+  let index = index + 1
+end
+let rs_drop = -1
+meas tran rs_drop avg v(xdut.xsplit.xcore.s) from=38u to=40u
+let rs_drop = rs_drop*1000
+
+* ============================================================================
+* Figures
+* ============================================================================
+
+if running
+  let value = mirror[0]
+  echo mpa_vsg_mv = $&value
+  let value = mirror[1]
+  echo mpa_vsd_mv = $&value
+  let value = mirror[2]
+  echo rc_drop_mv = $&value
+  let value = mirror[3]
+  echo mnc2_vds_mv = $&value
+  let value = mirror[4]
+  echo mn2_vds_mv = $&value
+  echo rs_drop_mv = $&rs_drop
+else
+  echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo mnc2_vds_mv = 0
+  echo mpa_vsd_mv = 0
+end
+.endc
+
+.end
