@@ -220,7 +220,7 @@ proc segment {x y prefix node_prefix units top bottom} {
 title "Source resistor RS" 100 740
 note "Ru about 195 Ohm, LSB about 2.5%" 100 780
 set y 960
-note "R0 is 25 Ru (R9)" 140 840
+note "R0 of 25 Ru puts 10 uA at code 16" 140 840
 set x [segment 200 $y R0u R0 25 S T4]
 set top T4
 foreach bit {4 3 2 1 0} {

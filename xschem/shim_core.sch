@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 2470 500 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {K = 8, repeated for mismatch} 540 580 0 0 0.25 0.25 {}
 T {Source resistor RS} 100 740 0 0 0.4 0.4 {}
 T {Ru about 195 Ohm, LSB about 2.5%} 100 780 0 0 0.25 0.25 {}
-T {R0 is 25 Ru (R9)} 140 840 0 0 0.25 0.25 {}
+T {R0 of 25 Ru puts 10 uA at code 16} 140 840 0 0 0.25 0.25 {}
 N 200 930 200 910 {lab=S}
 C {devices/lab_pin.sym} 200 910 0 1 {name=l45 sig_type=std_logic lab=S}
 N 180 910 180 960 {lab=VSS}
