@@ -80,6 +80,7 @@ unit:
 
 # Each configuration runs whole, and the wall time of each run is printed.
 signoff: netlist
+	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    started=$$(date +%s); \
 	    signoff run $$config || status=1; \

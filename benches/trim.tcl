@@ -61,6 +61,37 @@ proc fail_figure {code reason} {
     exit 0
 }
 
+# Both decks ramp the supply to the given level, set the trim pins, load
+# the four outputs and run one transient before their control lines. They
+# integrate with Gear, because trapezoidal integration rings on the output
+# loads and reads as an output that never settles.
+proc deck {title preamble level trim stop control} {
+    global ramp_end step root
+    join [list \
+        $title \
+        $preamble \
+        "" \
+        "* supply and enable" \
+        "vsup vramp 0 pwl(0 0 1u 0 [seconds $ramp_end] $level)" \
+        "rsup vramp vdd 1" \
+        "ren vramp en 1k" \
+        "" \
+        "* trim bus" \
+        $trim \
+        "" \
+        "* reference and loads" \
+        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias" \
+        ".include [file join $root benches outputs.spice]" \
+        "" \
+        ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
+        ".options method=gear" \
+        ".control" \
+        "tran $step [seconds $stop] 0 $step" \
+        $control \
+        ".endc" \
+        ".end"] \n
+}
+
 try {
 
     # ========================================================================
@@ -100,8 +131,6 @@ try {
         error "$header sets vdd to $header_vdd, not the corner's $vdd"
     }
 
-    # Both decks integrate with Gear, because trapezoidal integration rings
-    # on the output loads and reads as an output that never settles.
     set includes [join [list \
         ".include $header" \
         ".include $netlist" \
@@ -142,34 +171,15 @@ try {
         lappend wanted iout_c$code early_c$code
     }
 
-    set sweep_deck [join [list \
-        "shim-bias trim code sweep" \
+    set sweep_deck [deck "shim-bias trim code sweep" [join [list \
         $includes \
         "" \
         "* sweep conditions, apart from the corner's own supply and temperature" \
         ".temp $sweep_temp" \
-        ".param vsweep=$sweep_vdd" \
-        "" \
-        "* supply and enable" \
-        "vsup vramp 0 pwl(0 0 1u 0 [seconds $ramp_end] {vsweep})" \
-        "rsup vramp vdd 1" \
-        "ren vramp en 1k" \
-        "" \
-        "* trim bus" \
-        [join $bits \n] \
-        "" \
-        "* reference and loads" \
-        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias" \
-        ".include [file join $root benches outputs.spice]" \
-        "" \
-        ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
-        ".options method=gear" \
-        ".control" \
-        "tran $step [seconds $sweep_stop] 0 $step" \
+        ".param vsweep=$sweep_vdd"] \n] \
+        {vsweep} [join $bits \n] $sweep_stop [join [list \
         "let imean = (i(vm1) + i(vm2) + i(vm3) + i(vm4)) / 4" \
-        [join $measures \n] \
-        ".endc" \
-        ".end"] \n]
+        {*}$measures] \n]]
 
     set started [clock milliseconds]
     set result [shim::ngspice::run $folder sweep $sweep_deck $wanted]
@@ -236,30 +246,10 @@ try {
         lappend wanted iout$k swing$k
     }
 
-    set final_deck [join [list \
-        "shim-bias outputs at the chosen trim code" \
-        $includes \
-        "" \
-        "* supply and enable" \
-        "vsup vramp 0 pwl(0 0 1u 0 [seconds $ramp_end] {vdd})" \
-        "rsup vramp vdd 1" \
-        "ren vramp en 1k" \
-        "" \
-        "* trim bus at the chosen code" \
+    set final_deck [deck "shim-bias outputs at the chosen trim code" $includes \
+        {vdd} [join [list \
         ".include [file join $root benches trim_bus.spice]" \
-        ".param code = $chosen" \
-        "" \
-        "* reference and loads" \
-        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias" \
-        ".include [file join $root benches outputs.spice]" \
-        "" \
-        ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
-        ".options method=gear" \
-        ".control" \
-        "tran $step [seconds $final_stop] 0 $step" \
-        [join $measures \n] \
-        ".endc" \
-        ".end"] \n]
+        ".param code = $chosen"] \n] $final_stop [join $measures \n]]
 
     set result [shim::ngspice::run $folder final $final_deck $wanted]
     set final_temp_run [analysis_temp [file join $folder final.log]]
