@@ -13,20 +13,42 @@ all: netlist
 SCHEMATICS := xschem/shim_startup.sch xschem/shim_core.sch \
               xschem/shim_cascode.sch xschem/shim_outbank.sch
 
-.PHONY: schematics check-schematics
+.PHONY: schematics
 schematics: $(SCHEMATICS)
 
 # The schematics are typed out by one script, so one run remakes all four.
 $(SCHEMATICS) &: xschem/leaf_schematics.tcl
 	tclsh xschem/leaf_schematics.tcl xschem
 
-check-schematics:
+# ============================================================================
+# Generated test inputs
+# ============================================================================
+
+
+.PHONY: cases
+cases:
+	tclsh tests/cases/trim_cases.tcl tests/cases
+
+# ============================================================================
+# Committed files against their generators
+# ============================================================================
+
+.PHONY: check-generated
+check-generated:
 	@scratch=$$(mktemp -d); trap 'rm -rf "$$scratch"' EXIT; \
-	tclsh xschem/leaf_schematics.tcl "$$scratch" && \
+	mkdir "$$scratch/xschem" "$$scratch/cases" && \
+	tclsh xschem/leaf_schematics.tcl "$$scratch/xschem" && \
+	tclsh tests/cases/trim_cases.tcl "$$scratch/cases" && \
 	for file in $(SCHEMATICS); do \
-	    cmp "$$scratch/$$(basename $$file)" "$$file" \
-	        || { echo "schematics: $$file differs from its script" >&2; exit 1; }; \
-	done; echo "schematics: committed files match leaf_schematics.tcl"
+	    cmp "$$scratch/xschem/$$(basename $$file)" "$$file" \
+	        || { echo "generated: $$file differs from its script" >&2; exit 1; }; \
+	done && \
+	test "$$(ls "$$scratch/cases" | sort)" = "$$(cd tests/cases && ls trim_*.txt | sort)" \
+	    || { echo "generated: tests/cases differs from trim_cases.tcl in its files" >&2; exit 1; }; \
+	for file in "$$scratch"/cases/*; do \
+	    cmp "$$file" "tests/cases/$$(basename $$file)" \
+	        || { echo "generated: tests/cases/$$(basename $$file) differs from its script" >&2; exit 1; }; \
+	done; echo "generated: schematics and test inputs match their scripts"
 
 # ============================================================================
 # Leaf netlists
@@ -73,7 +95,7 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff
-test: check-schematics netlist unit signoff
+test: check-generated netlist unit signoff
 
 unit:
 	tclsh tests/all.tcl

@@ -112,23 +112,23 @@ test trim-repeated-code {a sweep with code 9 twice fails} -body {
 
 test trim-garbled-line {a row with a third field fails} -body {
     shim::trim::pick_file [case trim_garbled.txt]
-} -returnCodes error -match glob -result {*trim_garbled.txt:15: expected 'code current'*}
+} -returnCodes error -match glob -result {*trim_garbled.txt:16: expected 'code current'*}
 
 test trim-nonnumeric {a current that is not a number fails} -body {
     shim::trim::pick_file [case trim_nonnumeric.txt]
-} -returnCodes error -match glob -result {*trim_nonnumeric.txt:15: current '8.O48786e-06' is not a number}
+} -returnCodes error -match glob -result {*trim_nonnumeric.txt:16: current '8.O48786e-06' is not a number}
 
 test trim-negative {a negative current fails} -body {
     shim::trim::pick_file [case trim_negative.txt]
-} -returnCodes error -match glob -result {*trim_negative.txt:15: current -8.048786e-06 is not positive}
+} -returnCodes error -match glob -result {*trim_negative.txt:16: current -8.048786e-06 is not positive}
 
 test trim-zero {a zero current fails} -body {
     shim::trim::pick_file [case trim_zero.txt]
-} -returnCodes error -match glob -result {*trim_zero.txt:15: current 0 is not positive}
+} -returnCodes error -match glob -result {*trim_zero.txt:16: current 0 is not positive}
 
 test trim-code-range {code 32 fails} -body {
     shim::trim::pick_file [case trim_code_range.txt]
-} -returnCodes error -match glob -result {*trim_code_range.txt:34: code 32 is outside 0 to 31}
+} -returnCodes error -match glob -result {*trim_code_range.txt:35: code 32 is outside 0 to 31}
 
 test trim-short-row {a list row without a current fails} -body {
     shim::trim::pick [lreplace [known_sweep] 5 5 {5}]

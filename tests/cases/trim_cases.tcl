@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# trim_cases.tcl    Types out the code-sweep test inputs
+# ----------------------------------------------------------------------------
+
+set folder [lindex $argv 0]
+
+# ============================================================================
+# Writers
+# ============================================================================
+
+proc geometric {first ratio anchor} {
+    set rows {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend rows [list $code [expr {$first * pow($ratio, $code - $anchor)}]]
+    }
+    return $rows
+}
+
+proc row_line {code current} {
+    if {[string is double -strict $current] && ![string is integer -strict $current]} {
+        set current [format %.6e $current]
+    }
+    format "%-6d  %s" $code $current
+}
+
+proc write_case {name description rows} {
+    set lines [list "# $description" "# typed out by trim_cases.tcl" "# code  current (A)"]
+    foreach row $rows {
+        lappend lines [row_line {*}$row]
+    }
+    set channel [open [file join $::folder $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ============================================================================
+# Sweeps with a known answer
+# ============================================================================
+
+set known [geometric 4e-6 1.06 0]
+write_case trim_known.txt "Code sweep with 6 % steps, 4 uA at code 0" $known
+write_case trim_unsorted.txt "Rows of the 6 % sweep, highest code first" [lreverse $known]
+write_case trim_nearer_lower.txt "3 % steps, 10 uA lies nearer code 20 than code 21" \
+    [geometric 9.92e-6 1.03 20]
+write_case trim_nearer_upper.txt "3 % steps, 10 uA lies nearer code 12 than code 11" \
+    [geometric 10.06e-6 1.03 12]
+
+# ============================================================================
+# Sweeps that must be refused
+# ============================================================================
+
+proc with_current {rows code current} {
+    lset rows $code 1 $current
+    return $rows
+}
+
+set code12 [format %.6e [lindex $known 12 1]]
+write_case trim_garbled.txt "Code 12 carries a unit after its current" \
+    [with_current $known 12 "$code12 A"]
+write_case trim_nonnumeric.txt "Code 12 has a letter O in place of a zero" \
+    [with_current $known 12 [string map {0 O} [string range $code12 0 2]][string range $code12 3 end]]
+write_case trim_negative.txt "Code 12 has a negative current" [with_current $known 12 -$code12]
+write_case trim_zero.txt "Code 12 has zero current" [with_current $known 12 0]
+write_case trim_missing_code.txt "Code 17 absent" [lreplace $known 17 17]
+write_case trim_repeated_code.txt "Code 9 given twice" [linsert $known 10 {9 6.8e-6}]
+write_case trim_code_range.txt "Code 31 is written as 32" [lreplace $known 31 31 [list 32 [lindex $known 31 1]]]
+write_case trim_comments_only.txt "Code sweep header with no rows" {}
+
+set channel [open [file join $folder trim_empty.txt] w]
+close $channel
