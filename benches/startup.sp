@@ -28,7 +28,7 @@ xdut vdd 0 vddsu vsssu en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4
 .include benches/outputs.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmsup) i(vmsun)
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmsup) i(vmsun) v(xdut.xstartup.k)
 tran 20n 40u 0 20n
 
 * ============================================================================
@@ -53,6 +53,12 @@ meas tran supply avg i(vmsup) from=38u to=40u
 meas tran ground avg i(vmsun) from=38u to=40u
 let startup_current = max(abs(supply), abs(ground))*1e6
 
+* MNS must hold the kick gate low once the core runs, or MNK keeps pulling
+* on PG.
+let kick = -1
+meas tran kick avg v(xdut.xstartup.k) from=38u to=40u
+let kick = kick*1000
+
 * ============================================================================
 * Figures
 * ============================================================================
@@ -60,10 +66,12 @@ let startup_current = max(abs(supply), abs(ground))*1e6
 if running
   echo t90_us = $&t90
   echo su_current_ua = $&startup_current
+  echo kick_mv = $&kick
 else
   echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
   echo t90_us = 40
   echo su_current_ua = 1e6
+  echo kick_mv = 1e6
 end
 .endc
 

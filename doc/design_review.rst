@@ -50,9 +50,9 @@ first cut of the circuit.
      - risks startup_current
      - shim_bias_split brings out VDDSU and VSSSU, and the figure is the
        larger of the two ammeters. MNS holds K low.
-     - startup bench
-     - Met through startup_current. The level of K at ff_hot was not read
-       on its own.
+     - startup bench, kick_released row
+     - Met. K sits at 2.0 mV at ff_hot and 105 C with 50 mV allowed, and
+       startup_current is 0.107 uA there (`signoff run`).
    * - R4
      - A core resting at zero passes the benches, because a 1 pA final value
        is crossed during the ramp.

@@ -44,6 +44,7 @@ five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and any listed points.
 | startup_time | 10 us | 0.446 us | sf_cold | schematic |
 | startup_time_mismatch | 10 us | 0.271 us | tt, 1.62 V, -40 C, 40 samples | schematic |
 | startup_current | 0.5 uA | 0.111 uA | ff_hot, code 10, 105 C | schematic |
+| kick_released (project row) | 50 mV | 2.0 mV | ff_hot, 105 C | schematic |
 | output_mismatch | 1.5% at 3 sigma | 0.86% | tt, 40 samples | schematic |
 | supply_power | 230 uW | 108.3 uW | tt | schematic |
 | enable_restart | 10 us | 0.681 us | ss_cold | schematic |
