@@ -73,8 +73,8 @@ block's own supply and ground, for the start-up bench.
 
 ## 4 Use
 
-The project needs the machine's tools on PATH (ngspice, xschem, tclsh with
-tcllib, make) and the sky130A kit under PDK_ROOT. It also needs `signoff`,
+The project needs the machine's tools on PATH (ngspice, xschem, tclsh and
+make) and the sky130A kit under PDK_ROOT. It also needs `signoff`,
 the sign-off command of this machine, which judges every figure against the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything failing stands in signoff/pending.
