@@ -79,9 +79,13 @@ first cut of the circuit.
        density.
      - compliance bench at every corner, crossing runs at codes 0 and 31
      - Compliance met, 0.040% at sf_cold and at most 0.046% at any corner or
-       trimmed code (`signoff run`). The crossing runs at codes 0 and 31 have
-       not been run yet. Code 31 gives 17.7 uA at tt, above the 15 uA of the
-       running check, so that run needs an operating-point readout.
+       trimmed code (`signoff run`). The crossing runs at codes 0 and 31
+       (`signoff sim signoff/shim_bias.toml compliance --at code=0,31`) gave
+       0.024% to 0.056% wherever the outputs stay within the 5 uA to 15 uA
+       of the running check. Code 0 with high resistors at -40 C runs below
+       5 uA, and code 31 at tt and at every corner at 105 C runs above
+       15 uA, so the bench prints its failing value there and the output
+       knee at code 31 and 105 C is not measured yet.
    * - R7
      - A mirror of W/L = 40 and WL = 1000 um² gives 1.46% against the 1.5%
        limit.
