@@ -39,35 +39,27 @@ let ending = 40u
 * The input branch runs from VDD through MPA (drain A), MPCA, PG, RC, PC,
 * MNC2, X, MN2 and S to RS. MNC2 takes up whatever the other elements leave
 * of the supply, so its drain-source voltage is the branch's slack.
-let mirror = vector(5)
-let index  = 0
-foreach drop v(vdd)-v(xdut.xsplit.pg) v(vdd)-v(xdut.xsplit.xcascode.a) v(xdut.xsplit.pg)-v(xdut.xsplit.pc) v(xdut.xsplit.pc)-v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.x)-v(xdut.xsplit.xcore.s)
+let drops = vector(6)
+let index = 0
+foreach drop v(vdd)-v(xdut.xsplit.pg) v(vdd)-v(xdut.xsplit.xcascode.a) v(xdut.xsplit.pg)-v(xdut.xsplit.pc) v(xdut.xsplit.pc)-v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.x)-v(xdut.xsplit.xcore.s) v(xdut.xsplit.xcore.s)
   let level = -1
   let across = $drop
   meas tran level avg across from=38u to=40u
-  let mirror[index] = level*1000
+  let drops[index] = level*1000
   let index = index + 1
 end
-let rs_drop = -1
-meas tran rs_drop avg v(xdut.xsplit.xcore.s) from=38u to=40u
-let rs_drop = rs_drop*1000
 
 * ============================================================================
 * Figures
 * ============================================================================
 
 if running
-  let value = mirror[0]
-  echo mpa_vsg_mv = $&value
-  let value = mirror[1]
-  echo mpa_vsd_mv = $&value
-  let value = mirror[2]
-  echo rc_drop_mv = $&value
-  let value = mirror[3]
-  echo mnc2_vds_mv = $&value
-  let value = mirror[4]
-  echo mn2_vds_mv = $&value
-  echo rs_drop_mv = $&rs_drop
+  let index = 0
+  foreach name mpa_vsg_mv mpa_vsd_mv rc_drop_mv mnc2_vds_mv mn2_vds_mv rs_drop_mv
+    let value = drops[index]
+    echo $name = $&value
+    let index = index + 1
+  end
 else
   echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
   echo mnc2_vds_mv = 0
