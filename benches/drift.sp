@@ -64,7 +64,7 @@ if alive
     let index = index + 1
   end
 else
-  echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo drift_pct = 100
 end
 .endc

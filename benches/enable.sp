@@ -74,14 +74,14 @@ let edge = 70u
 if running_before
   echo off_ua = $&off
 else
-  echo reference not running before shutdown: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo reference not running before shutdown: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo off_ua = 1e6
 end
 
 if running_before * running
   echo restart_us = $&t90
 else
-  echo reference not running after restart: an output is outside 5 uA to 15 uA or still moving at 110 us
+  echo reference not running after restart: an output is outside 1 uA to 50 uA or still moving at 110 us
   echo restart_us = 40
 end
 .endc

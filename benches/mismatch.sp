@@ -40,7 +40,7 @@ let spread = (vecmax(final) - vecmin(final))/mean(final)*100
 if running
   echo spread_pct = $&spread
 else
-  echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo spread_pct = 100
 end
 .endc

@@ -45,7 +45,7 @@ let microwatt = power*1e6
 if running
   echo supply_uw = $&microwatt
 else
-  echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo supply_uw = 1e6
 end
 .endc

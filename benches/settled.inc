@@ -5,8 +5,15 @@
 * Included inside a .control block after a transient. It reads "ending",
 * the end of the window in seconds, and sets "final" to the four outputs
 * averaged over the last 2 us. "running" is 1 only when each output lies
-* between 5 uA and 15 uA and moved less than 0.2% over the last 5 us, so a
-* core that rests near zero can never print a passing figure.
+* between 1 uA and 50 uA and moved less than 0.2% over the last 5 us.
+*
+* The window must refuse a core that rests at zero, which leaks far below
+* 1 uA, and accept every point the reference really runs at. Over codes 0
+* to 31, the five corners and -40 C to 105 C those span about 4.8 uA (code 0,
+* sf_cold, -40 C) to 26 uA (code 31, fs_hot, 105 C), so the bounds leave a
+* factor of about 5 below and 2 above for parasitics and crossings. The
+* upper bound still refuses a core that runs away, for example with RS
+* shorted.
 let final   = vector(4)
 let running = 1
 let index   = 0
@@ -20,6 +27,6 @@ foreach meter vm1 vm2 vm3 vm4
   meas tran high max i($meter) from=$&settle to=$&ending
   meas tran low  min i($meter) from=$&settle to=$&ending
   let final[index] = late
-  let running = running * (late ge 5e-6) * (late le 15e-6) * ((high - low) lt 0.002*late)
+  let running = running * (late ge 1e-6) * (late le 50e-6) * ((high - low) lt 0.002*late)
   let index = index + 1
 end

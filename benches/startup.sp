@@ -68,7 +68,7 @@ if running
   echo su_current_ua = $&startup_current
   echo kick_mv = $&kick
 else
-  echo reference not running: an output is outside 5 uA to 15 uA or still moving at 40 us
+  echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo t90_us = 40
   echo su_current_ua = 1e6
   echo kick_mv = 1e6
