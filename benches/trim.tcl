@@ -228,7 +228,13 @@ try {
     # Chosen code
     # ========================================================================
 
-    set chosen [shim::trim::pick_file $sweep_file $target]
+    # A part that cannot be trimmed gets the failing figure, while a sweep
+    # file that cannot be read stops the bench.
+    try {
+        set chosen [shim::trim::pick_file $sweep_file $target]
+    } trap {SHIM TRIM RANGE} {message} {
+        fail_figure {} $message
+    }
 
     # ========================================================================
     # Outputs at the corner's supply

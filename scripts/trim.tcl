@@ -8,6 +8,8 @@ namespace eval shim::trim {
     variable codes        32
     variable current_low  5e-6
     variable current_high 15e-6
+    variable current_max  1e-3
+    variable flat_pct     1
     variable settle_pct   0.2
     variable failing_pct  100
     variable number       {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -22,6 +24,7 @@ namespace eval shim::trim {
 proc shim::trim::check_row {code current where} {
     variable codes
     variable number
+    variable current_max
     if {![regexp {^[0-9]+$} $code]} {
         error "$where: code '$code' is not a whole number"
     }
@@ -34,6 +37,12 @@ proc shim::trim::check_row {code current where} {
     }
     if {$current <= 0} {
         error "$where: current $current is not positive"
+    }
+
+    # No reference of this kind carries 1 mA. A larger value is a line cut
+    # short before its exponent, such as 1.3199999 for 1.3199999e-05.
+    if {$current > $current_max} {
+        error "$where: current $current A is garbled, no bias reference of this kind carries more than $current_max A"
     }
     return [list $code [expr {double($current)}]]
 }
@@ -78,14 +87,33 @@ proc shim::trim::check_sweep {sweep} {
 
 proc shim::trim::pick {sweep {target 10e-6}} {
     variable number
+    variable flat_pct
     if {![regexp -- $number $target] || $target <= 0} {
         error "target '$target' is not a positive number"
+    }
+
+    set rows     [check_sweep $sweep]
+    set currents [lmap row $rows {lindex $row 1}]
+    set lowest   [tcl::mathfunc::min {*}$currents]
+    set highest  [tcl::mathfunc::max {*}$currents]
+    set span     [format "the sweep runs from %.4g uA to %.4g uA" \
+        [expr {$lowest * 1e6}] [expr {$highest * 1e6}]]
+
+    # A trim bus that never reaches the core leaves every code alike.
+    if {$highest - $lowest < $flat_pct / 100.0 * $highest} {
+        throw {SHIM TRIM RANGE} "the sweep does not change with code, $span"
+    }
+
+    # The nearest end code would be returned without a word otherwise.
+    if {$target < $lowest || $target > $highest} {
+        throw {SHIM TRIM RANGE} [format "out of trim range: %.4g uA lies outside the sweep, %s" \
+            [expr {$target * 1e6}] $span]
     }
 
     # A tie goes to the lower code, which is met first in ascending order.
     set best     {}
     set distance {}
-    foreach row [check_sweep $sweep] {
+    foreach row $rows {
         lassign $row code current
         set offset [expr {abs($current - $target)}]
         if {$best eq "" || $offset < $distance} {
@@ -132,8 +160,8 @@ proc shim::trim::pick_file {path {target 10e-6}} {
     set rows [read_sweep $path]
     try {
         return [pick $rows $target]
-    } on error {message} {
-        error "$path: $message"
+    } on error {message options} {
+        return -code error -errorcode [dict get $options -errorcode] "$path: $message"
     }
 }
 

@@ -77,9 +77,9 @@ test trim-nearer-upper {10.06 uA at code 12 beats 9.77 uA at code 11} -body {
 test trim-tie-lower {an exact tie goes to the lower code} -body {
     set rows {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend rows [list $code [expr {0.25 + 0.5 * $code}]]
+        lappend rows [list $code [expr {0.25e-6 + 0.5e-6 * $code}]]
     }
-    shim::trim::pick $rows 1.0
+    shim::trim::pick $rows 1e-6
 } -result 1
 
 # ============================================================================
@@ -137,6 +137,62 @@ test trim-short-row {a list row without a current fails} -body {
 test trim-bad-target {a zero target fails} -body {
     shim::trim::pick [known_sweep] 0
 } -returnCodes error -result {target '0' is not a positive number}
+
+# ============================================================================
+# Parts out of trim range
+# ============================================================================
+
+proc range_error {script} {
+    list [catch {uplevel 1 $script} message options] [dict get $options -errorcode] $message
+}
+
+test trim-above-target {a sweep from 12 uA to 18 uA is out of range} -body {
+    range_error {shim::trim::pick_file [case trim_above_target.txt]}
+} -match glob -result {1 {SHIM TRIM RANGE} {*trim_above_target.txt: out of trim range: 10 uA lies outside the sweep, the sweep runs from 12 uA to 18 uA}}
+
+test trim-above-falling {the same sweep falling with code is out of range} -body {
+    range_error {shim::trim::pick_file [case trim_above_falling.txt]}
+} -match glob -result {1 {SHIM TRIM RANGE} {*out of trim range: 10 uA lies outside the sweep, the sweep runs from 12 uA to 18 uA}}
+
+test trim-below-target {a sweep from 1 uA to 4 uA is out of range} -body {
+    range_error {shim::trim::pick_file [case trim_below_target.txt]}
+} -match glob -result {1 {SHIM TRIM RANGE} {*out of trim range: 10 uA lies outside the sweep, the sweep runs from 1 uA to 4 uA}}
+
+test trim-flat {a sweep that does not change with code fails} -body {
+    range_error {shim::trim::pick_file [case trim_flat.txt]}
+} -match glob -result {1 {SHIM TRIM RANGE} {*the sweep does not change with code, the sweep runs from 9.6 uA to 9.63 uA}}
+
+test trim-lowest-end {a target equal to the lowest current picks code 0} -body {
+    shim::trim::pick [known_sweep] 4e-6
+} -result 0
+
+test trim-highest-end {a target equal to the highest current picks code 31} -body {
+    shim::trim::pick [known_sweep] [lindex [known_sweep] 31 1]
+} -result 31
+
+test trim-just-below {a target 1 % under the lowest current is out of range} -body {
+    range_error {shim::trim::pick [known_sweep] 3.96e-6}
+} -match glob -result {1 {SHIM TRIM RANGE} {out of trim range: 3.96 uA lies outside*}}
+
+test trim-just-above {a target 1 % over the highest current is out of range} -body {
+    range_error {shim::trim::pick [known_sweep] [expr {1.01 * [lindex [known_sweep] 31 1]}]}
+} -match glob -result {1 {SHIM TRIM RANGE} {out of trim range: 24.6 uA lies outside*}}
+
+# ============================================================================
+# Currents no reference of this kind carries
+# ============================================================================
+
+test trim-cut-exponent {a last row cut short before its exponent fails} -body {
+    range_error {shim::trim::pick_file [case trim_cut_exponent.txt]}
+} -match glob -result {1 NONE {*trim_cut_exponent.txt:35: current 1.3199999 A is garbled*}}
+
+test trim-garbled-middle {a milliampere in the middle of a list fails} -body {
+    shim::trim::pick [lreplace [known_sweep] 12 12 {12 1.5e-3}]
+} -returnCodes error -match glob -result {sweep row 13: current 1.5e-3 A is garbled*}
+
+test trim-largest-current {1 mA itself is still read} -body {
+    shim::trim::pick [lreplace [known_sweep] 31 31 {31 1e-3}] 20e-6
+} -result 28
 
 # ============================================================================
 # Sweep files

@@ -16,8 +16,11 @@ proc geometric {first ratio anchor} {
     return $rows
 }
 
+# Computed currents are written in one format. A case that types its
+# current without an exponent keeps it exactly as typed.
 proc row_line {code current} {
-    if {[string is double -strict $current] && ![string is integer -strict $current]} {
+    if {[string is double -strict $current] && ![string is integer -strict $current]
+            && [string match *e* $current]} {
         set current [format %.6e $current]
     }
     format "%-6d  %s" $code $current
@@ -65,6 +68,26 @@ write_case trim_missing_code.txt "Code 17 absent" [lreplace $known 17 17]
 write_case trim_repeated_code.txt "Code 9 given twice" [linsert $known 10 {9 6.8e-6}]
 write_case trim_code_range.txt "Code 31 is written as 32" [lreplace $known 31 31 [list 32 [lindex $known 31 1]]]
 write_case trim_comments_only.txt "Code sweep header with no rows" {}
+
+# ============================================================================
+# Parts out of trim range
+# ============================================================================
+
+set above [geometric 12e-6 [expr {pow(1.5, 1.0 / 31)}] 0]
+write_case trim_above_target.txt "12 uA to 18 uA, every code above 10 uA" $above
+write_case trim_above_falling.txt "18 uA to 12 uA, falling with code, every code above 10 uA" \
+    [lmap row $above current [lreverse [lmap row $above {lindex $row 1}]] {list [lindex $row 0] $current}]
+write_case trim_below_target.txt "1 uA to 4 uA, every code below 10 uA" \
+    [geometric 1e-6 [expr {pow(4.0, 1.0 / 31)}] 0]
+write_case trim_flat.txt "9.6 uA at every code within 0.3 %, as with the trim bus cut off" \
+    [geometric 9.6e-6 1.0001 0]
+
+# ============================================================================
+# Current cut short before its exponent
+# ============================================================================
+
+write_case trim_cut_exponent.txt "The last row is cut short before its exponent" \
+    [lreplace $known 31 31 {31 1.3199999}]
 
 set channel [open [file join $folder trim_empty.txt] w]
 close $channel
