@@ -61,7 +61,7 @@ NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 PORTS_shim_startup := VDD VSS EN PG NG
 PORTS_shim_core    := VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-PORTS_shim_cascode := VDD PG PC NC
+PORTS_shim_cascode := VDD VSS PG PC NC
 PORTS_shim_outbank := VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4
 
 .PHONY: netlist
@@ -87,6 +87,32 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/xschemrc
 	test "$$(sed '/^$$/d' "$$netlist" | tail -n 1)" = .ends || fail "no closing .ends"; \
 	mv "$$netlist" $@; \
 	echo "netlist: $@"
+
+# ============================================================================
+# Layout of the drawn blocks
+# ============================================================================
+
+LAYOUT_DIR := build/layout
+DRAWN      := shim_startup shim_core shim_cascode
+LAYOUTS    := $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+# Magic exits 0 whatever its script does, and each script writes its GDS as
+# its last step, so a stale GDS is removed first and a log with an error line
+# is refused.
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@set -e; \
+	fail() { echo "layout: $*: $$1, see $(@D)/$*.log" >&2; exit 1; }; \
+	rm -f $@; \
+	(cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	    </dev/null >$*.log 2>&1) || fail "magic failed"; \
+	! grep -qiE '^(error|.*\<error\>:)' $(@D)/$*.log || fail "error in the log"; \
+	test -s $@ || fail "no GDS written"; \
+	echo "layout: $@"
 
 # ============================================================================
 # Tests and sign-off

@@ -10,9 +10,10 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD sim_pinnumber=1}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=PG sim_pinnumber=2}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=PC sim_pinnumber=3}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=NC sim_pinnumber=4}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=PG sim_pinnumber=3}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=PC sim_pinnumber=4}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=NC sim_pinnumber=5}
 T {Mirror} 100 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA
 W=360
@@ -136,20 +137,5 @@ mult=1}
 N 1100 230 1100 250 {lab=PC}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l21 sig_type=std_logic lab=PC}
 T {about 12 kOhm, sets mirror VDS} 1040 320 0 0 0.25 0.25 {}
-T {Wire load} 1540 -160 0 0 0.4 0.4 {}
-T {estimated wire load} 1540 -120 0 0 0.25 0.25 {}
-T {to VDD, the block has no VSS pin} 1540 -90 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1600 0 0 0 {name=CWA
-m=1
-value=20f}
-N 1600 -30 1600 -50 {lab=A}
-C {devices/lab_pin.sym} 1600 -50 0 1 {name=l22 sig_type=std_logic lab=A}
-N 1600 30 1600 50 {lab=VDD}
-C {devices/lab_pin.sym} 1600 50 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 1720 0 0 0 {name=CWB
-m=1
-value=20f}
-N 1720 -30 1720 -50 {lab=B}
-C {devices/lab_pin.sym} 1720 -50 0 1 {name=l24 sig_type=std_logic lab=B}
-N 1720 30 1720 50 {lab=VDD}
-C {devices/lab_pin.sym} 1720 50 0 1 {name=l25 sig_type=std_logic lab=VDD}
+T {VSS ties the substrate under the wells, so that the} 1000 420 0 0 0.25 0.25 {}
+T {extracted well capacitance has its own node} 1000 450 0 0 0.25 0.25 {}

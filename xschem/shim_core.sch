@@ -906,54 +906,3 @@ N 3860 990 3860 1010 {lab=VSS}
 C {devices/lab_pin.sym} 3860 1010 0 1 {name=l137 sig_type=std_logic lab=VSS}
 N 3860 960 3890 960 {lab=VSS}
 C {devices/lab_pin.sym} 3890 960 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {Wire load} 1340 -160 0 0 0.4 0.4 {}
-T {estimated wire load} 1340 -120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1400 0 0 0 {name=CWX
-m=1
-value=20f}
-N 1400 -30 1400 -50 {lab=X}
-C {devices/lab_pin.sym} 1400 -50 0 1 {name=l139 sig_type=std_logic lab=X}
-N 1400 30 1400 50 {lab=VSS}
-C {devices/lab_pin.sym} 1400 50 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1520 0 0 0 {name=CWS
-m=1
-value=20f}
-N 1520 -30 1520 -50 {lab=S}
-C {devices/lab_pin.sym} 1520 -50 0 1 {name=l141 sig_type=std_logic lab=S}
-N 1520 30 1520 50 {lab=VSS}
-C {devices/lab_pin.sym} 1520 50 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1640 0 0 0 {name=CWT0
-m=1
-value=20f}
-N 1640 -30 1640 -50 {lab=T0}
-C {devices/lab_pin.sym} 1640 -50 0 1 {name=l143 sig_type=std_logic lab=T0}
-N 1640 30 1640 50 {lab=VSS}
-C {devices/lab_pin.sym} 1640 50 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1760 0 0 0 {name=CWT1
-m=1
-value=20f}
-N 1760 -30 1760 -50 {lab=T1}
-C {devices/lab_pin.sym} 1760 -50 0 1 {name=l145 sig_type=std_logic lab=T1}
-N 1760 30 1760 50 {lab=VSS}
-C {devices/lab_pin.sym} 1760 50 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1880 0 0 0 {name=CWT2
-m=1
-value=20f}
-N 1880 -30 1880 -50 {lab=T2}
-C {devices/lab_pin.sym} 1880 -50 0 1 {name=l147 sig_type=std_logic lab=T2}
-N 1880 30 1880 50 {lab=VSS}
-C {devices/lab_pin.sym} 1880 50 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 0 0 0 {name=CWT3
-m=1
-value=20f}
-N 2000 -30 2000 -50 {lab=T3}
-C {devices/lab_pin.sym} 2000 -50 0 1 {name=l149 sig_type=std_logic lab=T3}
-N 2000 30 2000 50 {lab=VSS}
-C {devices/lab_pin.sym} 2000 50 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2120 0 0 0 {name=CWT4
-m=1
-value=20f}
-N 2120 -30 2120 -50 {lab=T4}
-C {devices/lab_pin.sym} 2120 -50 0 1 {name=l151 sig_type=std_logic lab=T4}
-N 2120 30 2120 50 {lab=VSS}
-C {devices/lab_pin.sym} 2120 50 0 1 {name=l152 sig_type=std_logic lab=VSS}
