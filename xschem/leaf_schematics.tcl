@@ -164,18 +164,21 @@ mos nfet MNE2 600 480 1 0.5 1 ENB K   VSS VSS
 note "K to VSS when off" 540 560
 
 title "Kick path" 1000 -160
-mos pfet MPE2 1100 0   1    0.5 1 ENB U  VDD VDD
+mos pfet MPE2 1100 0    1    0.5 1 ENB U  VDD VDD
 note "cuts the MPU supply when off" 1040 80
-mos pfet MPU1 1100 240 0.42 20  1 NG  K1 U   VDD
-mos pfet MPU2 1100 480 0.42 20  1 NG  K  K1  VDD
-note "0.42/20 x2 in series," 1040 560
-note "idle budget 0.3 uA (R2)" 1040 590
-mos nfet MNS  1100 720 4    1   1 NG  K  VSS VSS
-note "holds K below 50 mV at ff_hot (R3)" 1040 800
-mos nfet MNK  1500 480 2    0.5 1 K   PG VSS VSS
+mos pfet MPU1 1100 240  0.42 20  1 VSS K1 U   VDD
+mos pfet MPU2 1100 480  0.42 20  1 VSS K2 K1  VDD
+mos pfet MPU3 1100 720  0.42 20  1 VSS K3 K2  VDD
+mos pfet MPU4 1100 960  0.42 20  1 VSS K  K3  VDD
+note "0.42/20 x4 in series, gates on VSS so that" 1040 1040
+note "a half-charged NG cannot starve the pull-up;" 1040 1070
+note "idle 0.21 uA at ff_hot 105 C (R2, C4)" 1040 1100
+mos nfet MNS  1100 1200 2    2   1 NG  K  VSS VSS
+note "a tenth of MN1, releases K near 0.8 uA of core" 1040 1280
+note "current and holds it at 16 mV when running (R3)" 1040 1310
+mos nfet MNK  1500 480  2    0.5 1 K   PG VSS VSS
 note "sinks 20 uA or more from PG (R1)" 1440 560
 
-wire_loads 2000 0 {K K1 U ENB} VSS
 finish [file join $out_dir shim_startup.sch]
 
 # ============================================================================
@@ -238,7 +241,6 @@ foreach bit {4 3 2 1 0} {
     set top $bottom
 }
 
-wire_loads 1400 0 {X S T0 T1 T2 T3 T4} VSS
 finish [file join $out_dir shim_core.sch]
 
 # ============================================================================
@@ -246,7 +248,7 @@ finish [file join $out_dir shim_core.sch]
 # ============================================================================
 
 begin shim_cascode "Wide-swing cascode mirror of the core"
-pins -400 0 {iopin VDD iopin PG iopin PC iopin NC}
+pins -400 0 {iopin VDD iopin VSS iopin PG iopin PC iopin NC}
 
 title "Mirror" 100 -160
 mos pfet MPA 200 0 360 6 20 PG A VDD VDD
@@ -262,7 +264,8 @@ title "Cascode bias RC" 1000 -160
 resistors 0p69 RC 1100 0 7.36 {PG R1 R2 PC} VDD 1
 note "about 12 kOhm, sets mirror VDS" 1040 320
 
-wire_loads 1600 0 {A B} VDD
+note "VSS ties the substrate under the wells, so that the" 1000 420
+note "extracted well capacitance has its own node" 1000 450
 finish [file join $out_dir shim_cascode.sch]
 
 # ============================================================================

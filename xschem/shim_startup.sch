@@ -168,8 +168,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1080 240 1060 240 {lab=NG}
-C {devices/lab_pin.sym} 1060 240 0 0 {name=l25 sig_type=std_logic lab=NG}
+N 1080 240 1060 240 {lab=VSS}
+C {devices/lab_pin.sym} 1060 240 0 0 {name=l25 sig_type=std_logic lab=VSS}
 N 1120 210 1120 190 {lab=U}
 C {devices/lab_pin.sym} 1120 190 0 1 {name=l26 sig_type=std_logic lab=U}
 N 1120 270 1120 290 {lab=K1}
@@ -190,19 +190,64 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1080 480 1060 480 {lab=NG}
-C {devices/lab_pin.sym} 1060 480 0 0 {name=l29 sig_type=std_logic lab=NG}
+N 1080 480 1060 480 {lab=VSS}
+C {devices/lab_pin.sym} 1060 480 0 0 {name=l29 sig_type=std_logic lab=VSS}
 N 1120 450 1120 430 {lab=K1}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l30 sig_type=std_logic lab=K1}
-N 1120 510 1120 530 {lab=K}
-C {devices/lab_pin.sym} 1120 530 0 1 {name=l31 sig_type=std_logic lab=K}
+N 1120 510 1120 530 {lab=K2}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l31 sig_type=std_logic lab=K2}
 N 1120 480 1150 480 {lab=VDD}
 C {devices/lab_pin.sym} 1150 480 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {0.42/20 x2 in series,} 1040 560 0 0 0.25 0.25 {}
-T {idle budget 0.3 uA (R2)} 1040 590 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 720 0 0 {name=MNS
-W=4
-L=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 720 0 0 {name=MPU3
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1080 720 1060 720 {lab=VSS}
+C {devices/lab_pin.sym} 1060 720 0 0 {name=l33 sig_type=std_logic lab=VSS}
+N 1120 690 1120 670 {lab=K2}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l34 sig_type=std_logic lab=K2}
+N 1120 750 1120 770 {lab=K3}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l35 sig_type=std_logic lab=K3}
+N 1120 720 1150 720 {lab=VDD}
+C {devices/lab_pin.sym} 1150 720 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MPU4
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1080 960 1060 960 {lab=VSS}
+C {devices/lab_pin.sym} 1060 960 0 0 {name=l37 sig_type=std_logic lab=VSS}
+N 1120 930 1120 910 {lab=K3}
+C {devices/lab_pin.sym} 1120 910 0 1 {name=l38 sig_type=std_logic lab=K3}
+N 1120 990 1120 1010 {lab=K}
+C {devices/lab_pin.sym} 1120 1010 0 1 {name=l39 sig_type=std_logic lab=K}
+N 1120 960 1150 960 {lab=VDD}
+C {devices/lab_pin.sym} 1150 960 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {0.42/20 x4 in series, gates on VSS so that} 1040 1040 0 0 0.25 0.25 {}
+T {a half-charged NG cannot starve the pull-up;} 1040 1070 0 0 0.25 0.25 {}
+T {idle 0.21 uA at ff_hot 105 C (R2, C4)} 1040 1100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MNS
+W=2
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -214,15 +259,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1080 720 1060 720 {lab=NG}
-C {devices/lab_pin.sym} 1060 720 0 0 {name=l33 sig_type=std_logic lab=NG}
-N 1120 690 1120 670 {lab=K}
-C {devices/lab_pin.sym} 1120 670 0 1 {name=l34 sig_type=std_logic lab=K}
-N 1120 750 1120 770 {lab=VSS}
-C {devices/lab_pin.sym} 1120 770 0 1 {name=l35 sig_type=std_logic lab=VSS}
-N 1120 720 1150 720 {lab=VSS}
-C {devices/lab_pin.sym} 1150 720 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {holds K below 50 mV at ff_hot (R3)} 1040 800 0 0 0.25 0.25 {}
+N 1080 1200 1060 1200 {lab=NG}
+C {devices/lab_pin.sym} 1060 1200 0 0 {name=l41 sig_type=std_logic lab=NG}
+N 1120 1170 1120 1150 {lab=K}
+C {devices/lab_pin.sym} 1120 1150 0 1 {name=l42 sig_type=std_logic lab=K}
+N 1120 1230 1120 1250 {lab=VSS}
+C {devices/lab_pin.sym} 1120 1250 0 1 {name=l43 sig_type=std_logic lab=VSS}
+N 1120 1200 1150 1200 {lab=VSS}
+C {devices/lab_pin.sym} 1150 1200 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {a tenth of MN1, releases K near 0.8 uA of core} 1040 1280 0 0 0.25 0.25 {}
+T {current and holds it at 16 mV when running (R3)} 1040 1310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 480 0 0 {name=MNK
 W=2
 L=0.5
@@ -238,41 +284,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1480 480 1460 480 {lab=K}
-C {devices/lab_pin.sym} 1460 480 0 0 {name=l37 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 1460 480 0 0 {name=l45 sig_type=std_logic lab=K}
 N 1520 450 1520 430 {lab=PG}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l38 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l46 sig_type=std_logic lab=PG}
 N 1520 510 1520 530 {lab=VSS}
-C {devices/lab_pin.sym} 1520 530 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l47 sig_type=std_logic lab=VSS}
 N 1520 480 1550 480 {lab=VSS}
-C {devices/lab_pin.sym} 1550 480 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1550 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {sinks 20 uA or more from PG (R1)} 1440 560 0 0 0.25 0.25 {}
-T {Wire load} 1940 -160 0 0 0.4 0.4 {}
-T {estimated wire load} 1940 -120 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2000 0 0 0 {name=CWK
-m=1
-value=20f}
-N 2000 -30 2000 -50 {lab=K}
-C {devices/lab_pin.sym} 2000 -50 0 1 {name=l41 sig_type=std_logic lab=K}
-N 2000 30 2000 50 {lab=VSS}
-C {devices/lab_pin.sym} 2000 50 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2120 0 0 0 {name=CWK1
-m=1
-value=20f}
-N 2120 -30 2120 -50 {lab=K1}
-C {devices/lab_pin.sym} 2120 -50 0 1 {name=l43 sig_type=std_logic lab=K1}
-N 2120 30 2120 50 {lab=VSS}
-C {devices/lab_pin.sym} 2120 50 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2240 0 0 0 {name=CWU
-m=1
-value=20f}
-N 2240 -30 2240 -50 {lab=U}
-C {devices/lab_pin.sym} 2240 -50 0 1 {name=l45 sig_type=std_logic lab=U}
-N 2240 30 2240 50 {lab=VSS}
-C {devices/lab_pin.sym} 2240 50 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2360 0 0 0 {name=CWENB
-m=1
-value=20f}
-N 2360 -30 2360 -50 {lab=ENB}
-C {devices/lab_pin.sym} 2360 -50 0 1 {name=l47 sig_type=std_logic lab=ENB}
-N 2360 30 2360 50 {lab=VSS}
-C {devices/lab_pin.sym} 2360 50 0 1 {name=l48 sig_type=std_logic lab=VSS}
