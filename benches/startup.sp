@@ -24,7 +24,7 @@ ren  vramp en  1k
 vmsup vdd   vddsu 0
 vmsun vsssu 0     0
 xdut vdd 0 vddsu vsssu en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4
-+ shim_bias_split
++ pg pc nc ng shim_bias_split
 .include benches/outputs.spice
 
 .control

@@ -6,8 +6,10 @@
 * shim_bias_split: start-up block on its own supply pins
 * ============================================================================
 
+* The inner nets PG, PC, NC and NG are pins too, so that a bench can probe
+* them or inject into them. The product ties them to nets of its own.
 .subckt shim_bias_split VDD VSS VDDSU VSSSU EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ IOUT1 IOUT2 IOUT3 IOUT4
++ IOUT1 IOUT2 IOUT3 IOUT4 PG PC NC NG
 
 xstartup VDDSU VSSSU EN PG NG shim_startup
 xcore    VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shim_core
@@ -30,6 +32,6 @@ cng NG VSS 50f
 + IOUT1 IOUT2 IOUT3 IOUT4
 
 xsplit VDD VSS VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ IOUT1 IOUT2 IOUT3 IOUT4 shim_bias_split
++ IOUT1 IOUT2 IOUT3 IOUT4 PG PC NC NG shim_bias_split
 
 .ends shim_bias
