@@ -115,6 +115,22 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	echo "layout: $@"
 
 # ============================================================================
+# Recorded runs outside CI
+# ============================================================================
+
+# The ends of the trim range at every corner and both temperature ends, and
+# the function and start-up benches at every crossing of process, supply,
+# temperature and passives. Their figures are recorded in the design notes.
+.PHONY: range-ends crossings
+range-ends: netlist layout
+	signoff sim signoff/shim_bias.toml line compliance \
+	    --at code=0,31 --at temp=-40,105 --samples 0 --out build/range_ends
+
+crossings: netlist layout
+	tclsh scripts/crossings.tcl build/crossings/crossings.toml
+	signoff sim build/crossings/crossings.toml function startup --out build/crossings/run
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
 
