@@ -1,0 +1,301 @@
+# ----------------------------------------------------------------------------
+# shim_startup.tcl    Start-up kick and enable switches, layout
+# ----------------------------------------------------------------------------
+
+load shim_startup
+select top cell
+drc off
+
+# ============================================================================
+# Drawing primitives
+# ============================================================================
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Via1 with metal pads wide enough for the directional overlap rule
+proc via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# ============================================================================
+# Device placement
+# ============================================================================
+
+# The generator places a device by the centre line of its guard ring, which
+# lies 0.785 um (nfet) or 0.83 um (pfet) beyond the channel edge and 0.715 um
+# beyond the gate edge. Every device keeps its own ring.
+proc device {type name w l x y args} {
+    global placed
+    set ring [expr {$type eq "pfet" ? 0.83 : 0.785}]
+    box [um [expr {$x - $l / 2.0 - 0.715}]] [um [expr {$y - $w / 2.0 - $ring}]] \
+        [um [expr {$x - $l / 2.0 - 0.715}]] [um [expr {$y - $w / 2.0 - $ring}]]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 {*}$args
+    set placed($name) [list $type $w $l $x $y]
+}
+
+proc nmos {name w l x} {
+    global ring_n
+    device nfet $name $w $l $x [expr {$ring_n + $w / 2.0 + 0.785}] viagb 100
+}
+
+proc pmos {name w l x} {
+    global ring_p
+    device pfet $name $w $l $x [expr {$ring_p - $w / 2.0 - 0.83}] viagt 100
+}
+
+proc centre_x {name} {
+    global placed
+    return [lindex $placed($name) 3]
+}
+
+proc centre_y {name} {
+    global placed
+    return [lindex $placed($name) 4]
+}
+
+# ============================================================================
+# Pin straps
+# ============================================================================
+
+# A source or drain leaves its contact strip by a leg that clears the gate
+# pad by 0.15 um, and a gate by a stub on the left half of its pad.
+proc leg_x {name side} {
+    global placed
+    lassign $placed($name) type w l x y
+    set sign [expr {$side eq "right" ? 1 : -1}]
+    return [expr {$x + $sign * ($l / 2.0 + 0.315)}]
+}
+
+proc leg {name side y_to} {
+    global placed
+    lassign $placed($name) type w l x y
+    set centre [leg_x $name $side]
+    rect metal1 [expr {$centre - 0.185}] [expr {min($y - $w / 2.0, $y_to)}] \
+                [expr {$centre + 0.185}] [expr {max($y + $w / 2.0, $y_to)}]
+}
+
+proc gate_x {name} {
+    return [expr {[centre_x $name] - 0.115}]
+}
+
+proc gate {name y_to} {
+    global placed
+    lassign $placed($name) type w l x y
+    set pad [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+    set y_pad [expr {$y_to > $y ? $y + $pad : $y - $pad}]
+    rect metal1 [expr {$x - 0.23}] [expr {min($y_pad, $y_to)}] \
+                $x                 [expr {max($y_pad, $y_to)}]
+}
+
+# A metal2 track runs between the via pads at its two ends
+proc track {net x1 x2} {
+    global track_y
+    rect metal2 [expr {$x1 - 0.16}] [expr {$track_y($net) - 0.15}] \
+                [expr {$x2 + 0.16}] [expr {$track_y($net) + 0.15}]
+}
+
+# A bar runs sideways from a contact strip at the height of the channel
+proc bar {name side x_to} {
+    global placed
+    lassign $placed($name) type w l x y
+    set sign [expr {$side eq "right" ? 1 : -1}]
+    set x_strip [expr {$x + $sign * ($l / 2.0 + 0.03)}]
+    rect metal1 [expr {min($x_strip, $x_to)}] [expr {$y - $w / 2.0}] \
+                [expr {max($x_strip, $x_to)}] [expr {$y + $w / 2.0}]
+}
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+# Coordinates are in um. The NMOS row stands on the VSS rail and the PMOS
+# row hangs from the VDD rail, with the signal tracks between them. The
+# MPU chain stands on the right.
+set ring_n   0.70
+set ring_p   11.36
+set stack_x  29.00
+set rail_end 39.98
+
+array set track_y {
+    K    4.80
+    NG   5.40
+    ENB  6.00
+    PG   6.60
+    EN   7.20
+}
+
+# ============================================================================
+# Enable inverter and switches
+# ============================================================================
+
+nmos MNI  0.5 0.5  1.25
+nmos MNE1 1   0.5  4.35
+nmos MNE2 1   0.5  7.45
+
+pmos MPI  1   0.5  1.25
+pmos MPE1 2   0.5  5.90
+pmos MPE2 1   0.5 16.70
+
+# ============================================================================
+# Kick devices
+# ============================================================================
+
+nmos MNS  2   2   11.30
+nmos MNK  2   0.5 15.15
+
+# ============================================================================
+# MPU chain
+# ============================================================================
+
+# Four 20 um strips share their guard rings, MPU1 at the top and MPU4 at the
+# bottom, and are joined end to end on alternate sides.
+foreach index {1 2 3 4} {
+    set contacts [expr {$index == 1 ? 100 : 0}]
+    device pfet MPU$index 0.42 20 $stack_x [expr {$ring_p - 1.04 - 2.08 * ($index - 1)}] \
+        viagt $contacts
+}
+
+proc link {side upper lower} {
+    global placed stack_x
+    set sign   [expr {$side eq "right" ? 1 : -1}]
+    set inner  [expr {$stack_x + $sign * 10.40}]
+    set outer  [expr {$stack_x + $sign * 10.77}]
+    bar $upper $side $outer
+    bar $lower $side $outer
+    rect metal1 [expr {min($inner, $outer)}] [expr {[centre_y $lower] - 0.21}] \
+                [expr {max($inner, $outer)}] [expr {[centre_y $upper] + 0.21}]
+}
+
+# K1, K2 and K3
+link right MPU1 MPU2
+link left  MPU2 MPU3
+link right MPU3 MPU4
+
+# Gate spine to VSS
+rect metal1 [expr {$stack_x - 0.2}] 0 [expr {$stack_x + 0.2}] \
+            [expr {[centre_y MPU1] + 0.645}]
+
+# ============================================================================
+# Wells and rails
+# ============================================================================
+
+# One well over the PMOS row, merged with the well of the chain
+rect nwell 0.02 [expr {$ring_p - 3.925}] [expr {$stack_x - 10.88}] [expr {$ring_p + 0.265}]
+
+rect metal1 0 0 [expr {$stack_x + 0.5}] [expr {$ring_n + 0.115}]
+rect metal1 0 [expr {$ring_p - 0.115}] $rail_end [expr {$ring_p + 0.7}]
+
+# Sources
+foreach name {MNI MNE1 MNE2 MNS MNK} {
+    leg $name left 0
+}
+foreach name {MPI MPE1 MPE2} {
+    leg $name left [expr {$ring_p + 0.7}]
+}
+
+# ============================================================================
+# Enable nets
+# ============================================================================
+
+# Inverter gate and output straight from MNI to MPI
+rect metal1 [expr {[gate_x MNI] - 0.115}] [expr {[centre_y MNI] + 0.525}] \
+            [expr {[gate_x MNI] + 0.115}] [expr {[centre_y MPI] - 0.82}]
+rect metal1 [expr {[leg_x MNI right] - 0.185}] [expr {[centre_y MNI] - 0.25}] \
+            [expr {[leg_x MNI right] + 0.185}] [expr {[centre_y MPI] + 0.5}]
+
+# EN
+via [gate_x MNI] $track_y(EN)
+gate MPE1 $track_y(EN)
+via [gate_x MPE1] $track_y(EN)
+track EN [gate_x MNI] [gate_x MPE1]
+
+# ENB
+via [leg_x MNI right] $track_y(ENB)
+foreach name {MNE1 MNE2 MPE2} {
+    gate $name $track_y(ENB)
+    via [gate_x $name] $track_y(ENB)
+}
+track ENB [leg_x MNI right] [gate_x MPE2]
+
+# ============================================================================
+# Core nets
+# ============================================================================
+
+# PG
+leg MPE1 right $track_y(PG)
+leg MNK  right $track_y(PG)
+via [leg_x MPE1 right] $track_y(PG)
+via [leg_x MNK right]  $track_y(PG)
+track PG [leg_x MPE1 right] [leg_x MNK right]
+
+# NG
+leg MNE1 right $track_y(NG)
+gate MNS $track_y(NG)
+via [leg_x MNE1 right] $track_y(NG)
+via [gate_x MNS] $track_y(NG)
+track NG [leg_x MNE1 right] [gate_x MNS]
+
+# U from MPE2 to the top of the chain
+rect metal1 [expr {[centre_x MPE2] + 0.28}] [expr {[centre_y MPU1] - 0.21}] \
+            [expr {$stack_x - 10.03}]                [expr {[centre_y MPU1] + 0.21}]
+
+# ============================================================================
+# Kick node K
+# ============================================================================
+
+set k_x [expr {$stack_x - 11.115}]
+bar MPU4 left [expr {$k_x - 0.185}]
+rect metal1 [expr {$k_x - 0.185}] [expr {[centre_y MPU4] - 0.21}] \
+            [expr {$k_x + 0.185}] $track_y(K)
+via $k_x $track_y(K)
+
+foreach name {MNE2 MNS} {
+    leg $name right $track_y(K)
+    via [leg_x $name right] $track_y(K)
+}
+track K [leg_x MNE2 right] $k_x
+
+# ============================================================================
+# Kick gate
+# ============================================================================
+
+# MNK takes its gate from the K track by this stub and via alone, so the
+# gate can be moved to another net without touching the rest of K.
+gate MNK $track_y(K)
+via [gate_x MNK] $track_y(K)
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+proc pin {name layer x y index} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+pin VDD metal1 0.50                              [expr {$ring_p + 0.3}] 1
+pin VSS metal1 0.50                              0.40                   2
+pin EN  metal2 [expr {[gate_x MNI] + 0.8}]       $track_y(EN)           3
+pin PG  metal2 [expr {[leg_x MPE1 right] + 0.8}] $track_y(PG)           4
+pin NG  metal2 [expr {[leg_x MNE1 right] + 0.8}] $track_y(NG)           5
+pin K   metal2 [expr {[leg_x MNE2 right] + 0.8}] $track_y(K)            0
+
+# ============================================================================
+# Output
+# ============================================================================
+
+select top cell
+gds write shim_startup
+quit -noprompt
