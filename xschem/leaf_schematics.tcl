@@ -278,12 +278,14 @@ pins -400 0 {iopin VDD ipin PG ipin PC opin IOUT1 opin IOUT2 opin IOUT3 opin IOU
 title "Output copies" 100 -160
 set x 200
 foreach k {1 2 3 4} {
-    mos pfet MPO$k  $x 0   360 6   20 PG O$k  VDD   VDD
-    mos pfet MPCO$k $x 340 120 0.5 10 PC IOUT$k O$k O$k
+    mos pfet MPO$k\[19:0\]  $x 0   18 6   1 PG O$k  VDD   VDD
+    mos pfet MPCO$k\[9:0\]  $x 340 12 0.5 1 PC IOUT$k O$k O$k
     incr x 400
 }
-note "sized as MPA, WL 2160 um2 (R7)" 140 80
-note "sized as MPCA, quarter density (R6)" 140 420
+note "20 fingers of 18/6 as MPA is drawn, WL 2160 um2 (R7)" 140 80
+note "10 fingers of 12/0.5 as MPCA, quarter density (R6)" 140 420
+note "each finger its own instance, so that the copies are" 140 450
+note "modelled and drawn as the extracted mirror is" 140 480
 
 wire_loads 200 700 {O1 O2 O3 O4} VDD
 finish [file join $out_dir shim_outbank.sch]

@@ -17,10 +17,10 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=IOUT2 sim_pinnumber=5}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=IOUT3 sim_pinnumber=6}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=IOUT4 sim_pinnumber=7}
 T {Output copies} 100 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPO1
-W=360
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPO1[19:0]
+W=18
 L=6
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,10 +39,10 @@ N 220 30 220 50 {lab=O1}
 C {devices/lab_pin.sym} 220 50 0 1 {name=l3 sig_type=std_logic lab=O1}
 N 220 0 250 0 {lab=VDD}
 C {devices/lab_pin.sym} 250 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=MPCO1
-W=120
+C {sky130_fd_pr/pfet_01v8.sym} 200 340 0 0 {name=MPCO1[9:0]
+W=12
 L=0.5
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,10 +61,10 @@ N 220 370 220 390 {lab=IOUT1}
 C {devices/lab_pin.sym} 220 390 0 1 {name=l7 sig_type=std_logic lab=IOUT1}
 N 220 340 250 340 {lab=O1}
 C {devices/lab_pin.sym} 250 340 0 1 {name=l8 sig_type=std_logic lab=O1}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPO2
-W=360
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPO2[19:0]
+W=18
 L=6
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,10 +83,10 @@ N 620 30 620 50 {lab=O2}
 C {devices/lab_pin.sym} 620 50 0 1 {name=l11 sig_type=std_logic lab=O2}
 N 620 0 650 0 {lab=VDD}
 C {devices/lab_pin.sym} 650 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MPCO2
-W=120
+C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MPCO2[9:0]
+W=12
 L=0.5
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,10 +105,10 @@ N 620 370 620 390 {lab=IOUT2}
 C {devices/lab_pin.sym} 620 390 0 1 {name=l15 sig_type=std_logic lab=IOUT2}
 N 620 340 650 340 {lab=O2}
 C {devices/lab_pin.sym} 650 340 0 1 {name=l16 sig_type=std_logic lab=O2}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPO3
-W=360
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPO3[19:0]
+W=18
 L=6
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,10 +127,10 @@ N 1020 30 1020 50 {lab=O3}
 C {devices/lab_pin.sym} 1020 50 0 1 {name=l19 sig_type=std_logic lab=O3}
 N 1020 0 1050 0 {lab=VDD}
 C {devices/lab_pin.sym} 1050 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 340 0 0 {name=MPCO3
-W=120
+C {sky130_fd_pr/pfet_01v8.sym} 1000 340 0 0 {name=MPCO3[9:0]
+W=12
 L=0.5
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,10 +149,10 @@ N 1020 370 1020 390 {lab=IOUT3}
 C {devices/lab_pin.sym} 1020 390 0 1 {name=l23 sig_type=std_logic lab=IOUT3}
 N 1020 340 1050 340 {lab=O3}
 C {devices/lab_pin.sym} 1050 340 0 1 {name=l24 sig_type=std_logic lab=O3}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPO4
-W=360
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPO4[19:0]
+W=18
 L=6
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -171,10 +171,10 @@ N 1420 30 1420 50 {lab=O4}
 C {devices/lab_pin.sym} 1420 50 0 1 {name=l27 sig_type=std_logic lab=O4}
 N 1420 0 1450 0 {lab=VDD}
 C {devices/lab_pin.sym} 1450 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 340 0 0 {name=MPCO4
-W=120
+C {sky130_fd_pr/pfet_01v8.sym} 1400 340 0 0 {name=MPCO4[9:0]
+W=12
 L=0.5
-nf=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,8 +193,10 @@ N 1420 370 1420 390 {lab=IOUT4}
 C {devices/lab_pin.sym} 1420 390 0 1 {name=l31 sig_type=std_logic lab=IOUT4}
 N 1420 340 1450 340 {lab=O4}
 C {devices/lab_pin.sym} 1450 340 0 1 {name=l32 sig_type=std_logic lab=O4}
-T {sized as MPA, WL 2160 um2 (R7)} 140 80 0 0 0.25 0.25 {}
-T {sized as MPCA, quarter density (R6)} 140 420 0 0 0.25 0.25 {}
+T {20 fingers of 18/6 as MPA is drawn, WL 2160 um2 (R7)} 140 80 0 0 0.25 0.25 {}
+T {10 fingers of 12/0.5 as MPCA, quarter density (R6)} 140 420 0 0 0.25 0.25 {}
+T {each finger its own instance, so that the copies are} 140 450 0 0 0.25 0.25 {}
+T {modelled and drawn as the extracted mirror is} 140 480 0 0 0.25 0.25 {}
 T {Wire load} 140 540 0 0 0.4 0.4 {}
 T {estimated wire load} 140 580 0 0 0.25 0.25 {}
 T {to VDD, the block has no VSS pin} 140 610 0 0 0.25 0.25 {}
