@@ -115,6 +115,21 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	echo "layout: $@"
 
 # ============================================================================
+# Layout pictures
+# ============================================================================
+
+# The pictures are committed, and each carries a note that it is generated.
+PYTHON_EXE ?= python3
+PICTURES   := $(DRAWN:%=doc/plots/%_layout.png)
+
+.PHONY: pictures
+pictures: $(PICTURES)
+
+doc/plots/%_layout.png: $(LAYOUT_DIR)/%.gds scripts/layout_png.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# ============================================================================
 # Recorded runs outside CI
 # ============================================================================
 
@@ -137,13 +152,13 @@ crossings: netlist layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff
-test: check-generated netlist unit signoff
+test: check-generated netlist layout unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
 # Each configuration runs whole, and the wall time of each run is printed.
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    started=$$(date +%s); \
