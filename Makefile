@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 .PHONY: all
-all: netlist
+all: netlist layout
 	signoff sim signoff/shim_bias.toml function --corner tt
 
 # ============================================================================

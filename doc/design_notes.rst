@@ -2,10 +2,12 @@
 shim-bias design notes
 =========================
 
-Each note below records one design failure met while the first cut was
-built, with its cause and its fix. Together they are the record of attempts
-for any row of the specification that stays unmet. Figures come from the
-schematic netlists unless a note says otherwise.
+Each note below records one design failure met while shim-bias was built,
+drawn and extracted, with its cause and its fix. Together they are the record
+of attempts for any row of the specification that stays unmet. Every figure
+names the run that gave it. "Extracted" means shim_startup, shim_core and
+shim_cascode from their Magic layouts (capacitance only) with the schematic
+shim_outbank, and "schematic" means all four schematics.
 
 1 Circuit
 =========
@@ -65,16 +67,138 @@ compliance row holds within 0.05% at every corner.
 ---------------------------------------------------
 
 At ff_hot and fs_hot with low resistors the untrimmed output is 14.45 uA to
-14.47 uA at code 16, which is close to the 15 uA upper bound of the running
-check that every bench applies. A bench that runs those corners at a higher
-code reports a failing value even though the circuit runs. No row does so
-now, and any future row above code 16 at a low-resistor corner must expect
-this.
+14.47 uA at code 16, which was close to the 15 uA upper bound of the first
+running check. A bench at a higher code at those corners printed its failing
+value on a running circuit. The running check now accepts 1 uA to 50 uA
+(section 3.4), and the ends of the trim range are measured (section 4.3).
 
-2 Benches
+1.7 Start-up slow to recover from a supply dip
+----------------------------------------------
+
+In the first cut MPU was two 0.42/20 devices with their gates on NG. After a
+20 us dip to about 0.95 V, NG stayed near 0.5 V with the core at a few
+hundred nA. MPU then had a source-gate voltage of only VDD - NG and charged K
+with a few nA against MNS, so the kick fired late. The brown-out bench gave
+11.41 us at ss_cold and 15.77 us at sf_cold for a dip to 0.95 V (`signoff
+sim signoff/shim_bias.toml brownout --corner ss_cold,sf_cold`, schematic).
+
+The start-up block was changed in the three attempts below (brown-out and
+start-up benches with `signoff sim`, schematic). Attempt 1 ran at ss_cold
+and sf_cold and attempt 2 at the four corners other than tt, each over
+twelve depths from 0 V to 1.5 V. Attempt 3 ran at all five corners over the
+same depths, and at ss_cold and sf_cold also from 1.03 V to 1.09 V in 10 mV
+steps. The last column is kick_released, the kick gate with the core
+running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - MPU
+     - MNS
+     - Worst recovery
+     - Worst K
+   * - 1, first cut
+     - 2 x 0.42/20, gates on NG
+     - 4/1
+     - 15.77 us (sf_cold, 0.95 V)
+     - 2.0 mV
+   * - 2
+     - 4 x 0.42/20, gates on VSS
+     - 4/1
+     - 5.63 us (ss_cold, 1.0 V)
+     - 4.5 mV
+   * - 3
+     - 4 x 0.42/20, gates on VSS
+     - 2/2
+     - 4.41 us (sf_cold, 1.07 V)
+     - 16.2 mV
+
+With the gates on VSS the pull-up no longer depends on NG, so a half-charged
+NG cannot starve it. The slowest dips are those that leave the core just
+above the current at which MNS releases K, because the core must then
+recover on its own loop gain through the 100 pF of PG. A smaller MNS raises
+that current. MNS of 1/2 gave 3.41 us but left K at 65 mV against the 50 mV
+of kick_released at fs_hot and -40 C, and 1.5/2 gave 4.05 us with K at
+25 mV. Attempt 3 was kept, because it keeps K a factor of 3 below its limit.
+The extracted sign-off run gives 3.55 us at ss_cold for a dip to 1.07 V
+(`signoff run signoff/shim_bias.toml`, extracted). The idle current of the
+chain rose from 0.107 uA to 0.205 uA at ff_hot and 105 C, inside the 0.3 uA
+budget.
+
+1.8 Output copies modelled apart from the drawn mirror
+------------------------------------------------------
+
+Magic extracts MPA and MPB as twenty single fingers of 18/6, while the output
+bank still modelled each copy as one device with nf = 20. The kit's models
+give the two forms different currents at the same bias, from -0.83% at
+sf_cold to +0.2% at fs_hot (hand runs of both forms outside sign-off, tt
+equal), so the copies drifted from the extracted mirror. The output copies
+are now twenty instances of 18/6 and their cascodes ten instances of 12/0.5,
+typed out as vectored xschem instances. At sf_cold the outputs then read
+7.097 uA with the extracted cascode, against 7.098 uA with all four
+schematics before the change (`signoff sim ... function`). The 3-sigma output
+mismatch of the 40-sample set rose from 0.86% to 1.00%, inside its 1.5%
+(`signoff run`, extracted).
+
+2 Layout
+========
+
+2.1 Mirror drains too far from an n-tap
+---------------------------------------
+
+The first shim_cascode layout had taps only on the ring around its 18 um
+rows, and Magic's full rules found 54 drain points more than 15 um from an
+n-tap (LU.3). An n-tap strip now runs down the gate channel under the PG
+plate and is strapped into the ring in local interconnect.
+
+2.2 Contacts over the generator's guard rings
+---------------------------------------------
+
+In shim_startup, contacts painted in the top cell over the guard rings of the
+generated devices clashed with the rings' own contacts, and Magic reported
+overlaps between subcells and mcon width and spacing errors. The generator
+now contacts each ring itself (viagb or viagt), and the rails only overlap
+its metal1.
+
+2.3 Half sizes divided as integers
+----------------------------------
+
+Tcl divides integers as integers, so half the width of the 1 um devices of
+shim_startup came out as 0. MPI and MPE2 were placed 1 um off, and the U bar
+ran too close to the gate pad of MPE2 (met1.2). Every half size in the
+script is now divided by 2.0.
+
+2.4 PC shorted to T4
+--------------------
+
+The first LVS of shim_core found PC and T4 merged. The MNC2 drain strap and
+the S4 node strap ran in metal2 at the same height and touched where the two
+device groups meet. Each strap now ends at its outermost via.
+
+2.5 Core band fed through the substrate
+---------------------------------------
+
+The contact that ties the tap ring of the core's device band to the metal1
+VSS link sat 0.3 um beyond the end of the link. Netgen still matched,
+because the substrate joins the two, but sign-off reported the source of S0
+as fed only through the substrate. The link now reaches over the contact.
+
+2.6 Resistor heads counted twice with wire resistance
+-----------------------------------------------------
+
+A trial extraction of shim_core with wire resistance ("rc") put RS about
+1 kOhm (9%) high and the core current about 5.6% low. Nearly all of it is
+about 18 Ohm at each unit-to-unit junction, in the poly contact and local
+interconnect of the resistor heads, which the kit's res_high_po model already
+holds in its head resistance. Every block is therefore extracted with
+capacitance only. A trial of shim_cascode with "rc" moved its copy error by
+less than 0.01%.
+
+3 Benches
 =========
 
-2.1 Trim bench saw only one block
+3.1 Trim bench saw only one block
 ---------------------------------
 
 The trim command bench first named shim_core alone in its cell key, and
@@ -82,7 +206,7 @@ sign-off then handed it a netlist without the other three blocks, so the
 bench stopped with an error at every corner. The bench now lists all four
 leaf cells.
 
-2.2 Start-up time read as a missing unit
+3.2 Start-up time read as a missing unit
 ----------------------------------------
 
 At tt, ff_hot and fs_hot the outputs already sit above 90% of final when the
@@ -90,19 +214,59 @@ At tt, ff_hot and fs_hot the outputs already sit above 90% of final when the
 figure printed without its prefix. The startup bench declares the figure as
 printed.
 
-2.3 Trapezoidal ringing on the loads
+3.3 Trapezoidal ringing on the loads
 ------------------------------------
 
 With trapezoidal integration the output nodes rang from one time step to the
 next, and the settle check saw outputs that never settled. Every deck uses
 Gear integration.
 
-3 Runs at the corners named for the first cut
-==============================================
+3.4 Running window too narrow for the trim range
+-------------------------------------------------
 
-The figures below come from one `signoff run signoff/shim_bias.toml` on the
-schematic netlists, read from its spec/values.csv. They are given for the
-corners that each design-review finding names.
+The first running check refused every output outside 5 uA to 15 uA, but the
+reference runs from 4.8 uA (code 0, ss_cold and sf_cold, -40 C) to 25.7 uA
+(code 31, fs_hot, 105 C), so the ends of the trim range could not be
+measured, and parasitics could push a running circuit out of the window. The
+window is now 1 uA to 50 uA. A core that rests at zero leaks far below
+1 uA, and the upper bound still refuses a core that runs away.
+
+3.5 Trim procedure silent at the ends of its range
+--------------------------------------------------
+
+The trim procedure returned code 0 or code 31 without a word when the target
+lay outside the sweep or the sweep did not change with code, and it read a
+last line cut short before its exponent ("31 1.3199999") as 1.32 A. It now
+refuses a sweep that moves by less than 1% over the codes, a target outside
+the sweep's range (both as out of trim range, which the trim bench turns
+into its failing figure), and any current above 1 mA as garbled.
+
+3.6 Kick gate read as not measured
+----------------------------------
+
+At tt, ss_cold and sf_cold the first start-up block held K below 1 mV, and
+sign-off took such a figure in mV as a missing prefix, so a run of those
+corners reported kick_released as not measured. The start-up bench now lists
+kick_mv as printed. With the present start-up block K sits at 8.96 mV to
+10.04 mV at tt (`signoff run signoff/shim_bias.toml`, extracted).
+
+3.7 Loop bench lost its results between analyses
+------------------------------------------------
+
+The first loop bench computed its running check after the operating point
+and its peaking after each AC run, and every analysis opened a new plot in
+which the earlier vectors were gone. The results now live in one vector of
+the const plot, set by index.
+
+4 Runs
+======
+
+4.1 Sign-off figures at the corners the review names
+----------------------------------------------------
+
+The figures below come from one `signoff run signoff/shim_bias.toml`,
+extracted, read from its spec/values.csv. They are given for the corners that
+each design-review finding names.
 
 .. list-table::
    :header-rows: 1
@@ -112,28 +276,29 @@ corners that each design-review finding names.
      - Figure
    * - startup_time
      - ss_cold, sf_cold
-     - 0.335 us, 0.446 us
+     - 0.388 us, 0.386 us
    * - startup_time_mismatch, 40 samples at 1.62 V and -40 C
      - tt
-     - 0.244 us to 0.271 us
+     - 0.248 us to 0.267 us
    * - startup_current at 105 C
      - ff_hot, fs_hot
-     - 0.107 uA, 0.095 uA
+     - 0.205 uA, 0.199 uA
    * - line_regulation
      - sf_cold, tt, fs_hot
-     - 0.128%, 0.094%, 0.083%
+     - 0.128%, 0.095%, 0.084%
    * - output_compliance
      - sf_cold, fs_hot
-     - 0.040%, 0.024%
+     - 0.041%, 0.024%
    * - trimmed_accuracy, 1.62 V and 1.98 V
      - sf_cold (code 21)
-     - 1.30%, 1.41%
+     - 1.29%, 1.41%
    * - trimmed_accuracy, 1.62 V and 1.98 V
      - fs_hot (code 10)
-     - 0.86%, 0.98%
+     - 0.81%, 0.93%
 
 The input branch at sf_cold and 1.62 V, code 16, was read from the settled
-transient of the headroom bench at 38 us to 40 us. The core carries 7.10 uA.
+transient of the headroom bench at 38 us to 40 us in the same run. The core
+carries 7.10 uA.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +306,7 @@ transient of the headroom bench at 38 us to 40 us. The core carries 7.10 uA.
    * - Element
      - Drop
    * - VSG(MPA)
-     - 1.2015 V
+     - 1.2018 V
    * - I·RC
      - 94 mV
    * - VDS(MNC2), the branch's slack
@@ -154,3 +319,103 @@ transient of the headroom bench at 38 us to 40 us. The core carries 7.10 uA.
 The saturation voltages of the devices were not read, because sign-off
 renumbers devices and the bench reads node voltages only. MNC2 runs in weak
 inversion at 7 uA, where about 4 UT (80 mV at -40 C) keeps it saturated.
+
+The trim sweeps of the same run give a step of 2.38% to 3.64% over codes 8
+to 22 at every corner, slightly outside the 2.5% to 3.5% budget at both ends
+as in section 1.3.
+
+4.2 Brown-out and loop
+----------------------
+
+The brown-out row of the same run gives the worst recovery at each corner
+below, over fifteen depths from 0 V to 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst recovery
+     - Depth
+   * - tt
+     - 2.61 us
+     - 0.95 V
+   * - ss_cold
+     - 3.55 us
+     - 1.07 V
+   * - ff_hot
+     - 2.17 us
+     - 0.8 V
+   * - sf_cold
+     - 3.43 us
+     - 1.1 V
+   * - fs_hot
+     - 1.85 us
+     - 0.8 V
+
+The loop row gives 0 dB of peaking at every corner at -40 C and 105 C, so
+the responses of NG and PG to injected current never rise above their value
+at 100 Hz. A positive-feedback loop whose gain stays below 1, about 0.32 in
+the architecture's estimate, has real closed-loop poles while its own poles
+are real, so no peaking was expected.
+
+4.3 Ends of the trim range
+--------------------------
+
+`make range-ends` runs line and compliance at codes 0 and 31, at every corner
+and at -40 C and 105 C (extracted). Every output ran inside the running
+window, from 4.79 uA (code 0, ss_cold, -40 C) to 25.7 uA (code 31, fs_hot,
+105 C). Compliance stays between 0.017% and 0.059%, the worst at code 0,
+sf_cold and -40 C. Line regulation is 0.09% to 0.21% at code 0 and 0.44% to
+1.08% at code 31, the worst at ff_hot and 105 C, where the core carries
+its largest current. The headroom at that point was not read. That figure meets the 2% of line_regulation but exceeds the 1%
+budget of the architecture. A part is trimmed toward code 31 only when its
+resistors are high, and with high resistors code 31 gives at most 0.84%
+(sf_cold, 105 C), so no row is added.
+
+4.4 Crossings
+-------------
+
+`make crossings` runs the function and start-up benches at every crossing
+of process (tt, ss, ff, sf and fs), temperature (-40 C and 105 C), supply
+(1.62 V and 1.98 V) and passives (resistors and capacitors at the end that
+goes with the transistors and at the opposite end), 40 corners in all
+(extracted). The reference ran at every crossing, and every start-up row
+held. The worst figures of each process are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Outputs
+     - Start-up time
+     - Start-up current
+     - K running
+   * - tt
+     - 7.08 uA to 14.48 uA
+     - 0.261 us
+     - 0.214 uA
+     - 18.3 mV
+   * - ss
+     - 7.09 uA to 14.52 uA
+     - 0.388 us
+     - 0.194 uA
+     - 17.5 mV
+   * - ff
+     - 7.07 uA to 14.44 uA
+     - 0.151 us
+     - 0.236 uA
+     - 19.2 mV
+   * - sf
+     - 7.10 uA to 14.50 uA
+     - 0.386 us
+     - 0.193 uA
+     - 15.0 mV
+   * - fs
+     - 7.07 uA to 14.46 uA
+     - 0.149 us
+     - 0.235 uA
+     - 22.4 mV
+
+No block stopped working and no row was missed, so no crossing is kept as a
+row. The start-up current is given at every crossing, including those at
+-40 C, where the specification does not bind it.

@@ -45,9 +45,11 @@ set lines [list \
     "bench     = \"function\"" \
     "reason    = \"a bias block has no logic, so project rows judge it\""]
 
-foreach cell {shim_startup shim_core shim_cascode shim_outbank} {
-    lappend lines "" "\[\[cell\]\]" "name = \"$cell\""
+# Blocks 1 to 3 run extracted, as in the sign-off of the whole reference.
+foreach cell {shim_startup shim_core shim_cascode} {
+    lappend lines "" "\[\[cell\]\]" "name   = \"$cell\"" "layout = \"build/layout/{cell}.gds\""
 }
+lappend lines "" "\[\[cell\]\]" "name = \"shim_outbank\""
 
 foreach corner $corners {
     lassign $corner name process vdd temp end

@@ -5,9 +5,12 @@ cascoded PMOS outputs on SKY130 (sky130A). It biases the analog front end of
 an optical-link receiver and runs from 1.62 V to 1.98 V over -40 C to 105 C.
 An NMOS beta multiplier sets the current through a trimmed res_high_po source
 resistor, and its PMOS mirror is a wide-swing cascode whose gates are biased
-through a resistor in the input branch. A kick circuit starts the core, and
-an enable pin shuts it down and restarts it. The leaf blocks are xschem
-schematics and the top level is hand-written SPICE.
+through a resistor in the input branch. A kick circuit starts the core and
+restarts it after a supply dip, and an enable pin shuts it down and restarts
+it. The leaf blocks are xschem schematics and the top level is hand-written
+SPICE. The start-up block, the core and the cascode mirror are drawn in
+Magic, and sign-off simulates their extracted netlists with the schematic
+output bank.
 
 ## 1 Block diagram
 
@@ -29,39 +32,75 @@ The four leaf blocks are wired as shown below.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/shim_bias.toml` on the
-schematic netlists of all four blocks. No block is drawn yet, so no figure is
-extracted, and the rows that the specification binds with blocks 1 to 3
-extracted are met on the schematic only. Worst means the worst value over the
-five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and any listed points.
+The figures below come from one `signoff run signoff/shim_bias.toml`, in
+which shim_startup, shim_core and shim_cascode are extracted from their
+layouts (capacitance only) and shim_outbank, which the specification keeps
+as a schematic, is simulated from its schematic. Sign-off reports such a
+figure as "on the schematic" whenever one block is a schematic, so the
+netlist column states what was simulated. Worst means the worst value over
+the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), any listed points
+and the rows that repeat a row at the trimmed code.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| typical_output | 9.7 uA to 10.3 uA | 10.02 uA | tt | blocks 1 to 3 extracted | signoff run |
+| trimmed_accuracy | 4% | 1.45% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 extracted | signoff run |
+| output_compliance | 1.5% | 0.046% | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| line_regulation | 2% | 0.147% | ss_cold, code 21, -40 C | blocks 1 to 3 extracted | signoff run |
+| startup_time | 10 us | 0.395 us | ss_cold, code 21 | blocks 1 to 3 extracted | signoff run |
+| startup_time_mismatch | 10 us | 0.267 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
+| startup_current | 0.5 uA | 0.205 uA | ff_hot, 105 C | blocks 1 to 3 extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 1.00% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
+| supply_power | 230 uW | 108.4 uW | tt | blocks 1 to 3 extracted | signoff run |
+| enable_restart | 10 us | 1.056 us | ss_cold | blocks 1 to 3 extracted | signoff run |
+| shutdown_output | 0.1 uA | 0.00026 uA | fs_hot | blocks 1 to 3 extracted | signoff run |
+| model_agreement | 2% | not measured | | | the model is not built |
+| kick_released (project row) | 50 mV | 16.3 mV | fs_hot, -40 C | blocks 1 to 3 extracted | signoff run |
+| brownout_recovery (project row) | 10 us | 3.55 us | ss_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
+| loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
+| untrimmed_output (reported) | none | 7.09 uA to 14.46 uA | sf_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
+| temperature_drift (reported) | none | 39.1% to 39.3% | every corner | blocks 1 to 3 extracted | signoff run |
+| input_branch_slack (reported) | none | 106.7 mV | sf_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 extracted | signoff run |
+
+Each drawn block also has a configuration of its own, which checks its DRC in
+the kit's KLayout deck and in Magic's full rules, its LVS against the
+schematic and one row of its own on its extracted netlist. The figures below
+come from `signoff run signoff/CELL.toml` for each block, all with SIGNOFF
+PASS.
+
+| Block | Area | Budget | Block row | Worst |
 |---|---|---|---|---|
-| typical_output | 9.7 uA to 10.3 uA | 10.02 uA | tt | schematic |
-| trimmed_accuracy | 4% | 1.46% | ss_cold, 27 C, 1.98 V | schematic |
-| output_compliance | 1.5% | 0.046% | ff_hot, code 10, -40 C | schematic |
-| line_regulation | 2% | 0.146% | ss_cold, code 21, -40 C | schematic |
-| startup_time | 10 us | 0.446 us | sf_cold | schematic |
-| startup_time_mismatch | 10 us | 0.271 us | tt, 1.62 V, -40 C, 40 samples | schematic |
-| startup_current | 0.5 uA | 0.111 uA | ff_hot, code 10, 105 C | schematic |
-| kick_released (project row) | 50 mV | 2.0 mV | ff_hot, 105 C | schematic |
-| output_mismatch | 1.5% at 3 sigma | 0.86% | tt, 40 samples | schematic |
-| supply_power | 230 uW | 108.3 uW | tt | schematic |
-| enable_restart | 10 us | 0.681 us | ss_cold | schematic |
-| shutdown_output | 0.1 uA | 0.0008 uA | fs_hot | schematic |
-| model_agreement | 2% | not measured | | the model is not built |
-| untrimmed_output (reported) | none | 7.10 uA to 14.47 uA | sf_cold to fs_hot | schematic |
-| temperature_drift (reported) | none | 39.1% to 39.3% | all corners | schematic |
+| shim_startup | 482 um² | 1,500 um² | kick_current, at least 20 uA | 357 uA at ss_cold |
+| shim_core | 6,177 um² | 10,000 um² | drain_sensitivity, at most 1% | 0.077% at fs_hot |
+| shim_cascode | 7,369 um² | 9,000 um² | copy_error, at most 1.5% | 0.017% at sf_cold |
 
-The worst figures of line, compliance and start-up include the rows that
-repeat them at the trimmed code. signoff/pending lists every row and part
-that is not met or not built yet, and CI prints it.
+The planted faults are caught. The kick gate tied to VSS fails startup_time
+in shim_bias.toml, and an RS segment contact left out of the core's layout
+fails the LVS of shim_core. signoff/pending lists every row and part that is
+not met or not built yet, and CI prints it. The ends of the trim range and
+the crossing corners were run outside CI (`make range-ends`, `make
+crossings`), and doc/design_notes.rst records their figures.
 
-## 3 Pins
+## 3 Layout
+
+Each drawn block is placed and wired by one Magic Tcl script in layout/, run
+in batch into build/layout/. The matching is listed below.
+
+| Block | Matching |
+|---|---|
+| shim_startup | Every device in its own guard ring, MPU as four 0.42/20 strips joined end to end |
+| shim_core | MN1 in the middle of the eight MN2 copies with a dummy at each end, RS as 16 columns of four units with the segments interdigitated about the centre and a dummy column at each end, RN as two strips between dummies |
+| shim_cascode | MPA and MPB as two rows of two-finger units in the order A B A B over B A B A, with a dummy finger at each row end, MPCA and MPCB each in a well tied to its source, RC as three strips |
+
+The pictures in doc/plots/ are generated from the layouts by `make
+pictures`.
+
+## 4 Pins
 
 The top-level subcircuit shim_bias in spice/shim_bias.spice has the pins
 below. shim_bias_split has the same pins plus VDDSU and VSSSU, the start-up
-block's own supply and ground, for the start-up bench.
+block's own supply and ground, and the inner nets PG, PC, NC and NG, so that
+the start-up and loop benches can measure and inject there.
 
 | Pin | Type | Description |
 |---|---|---|
@@ -71,25 +110,30 @@ block's own supply and ground, for the start-up bench.
 | TRIM4 to TRIM0 | input, VDD domain | Trim code 0 to 31, default 16. A higher code gives more current |
 | IOUT1 to IOUT4 | output | 10 uA sourced into loads between 0.2 V and VDD - 0.6 V |
 
-## 4 Use
+## 5 Use
 
-The project needs the machine's tools on PATH (ngspice, xschem, tclsh and
-make) and the sky130A kit under PDK_ROOT. It also needs `signoff`,
+The project needs the machine's tools on PATH (ngspice, xschem, magic,
+netgen, klayout, tclsh and make) and the sky130A kit under PDK_ROOT. It also needs `signoff`,
 the sign-off command of this machine, which judges every figure against the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything failing stands in signoff/pending.
 
-The main simulation netlists the schematics into build/ and runs the
-function bench at tt:
+The main simulation netlists the schematics and draws the layouts into
+build/, then runs the function bench at tt:
 
     make
 
-Every test, that is the schematic check, the tcltest files and `signoff run`
-on each configuration in signoff/, runs with:
+Every test, that is the check of the generated files, the tcltest files and
+`signoff run` on each configuration in signoff/, runs with:
 
     make test
 
-## 5 Files
+The layout pictures are drawn with KLayout's Python module, taken from the
+interpreter that $PYTHON_EXE names:
+
+    make pictures
+
+## 6 Files
 
 The sources are laid out as follows.
 
@@ -98,10 +142,11 @@ The sources are laid out as follows.
 | xschem/ | The four leaf schematics, the script that types them out, and the xschemrc |
 | spice/ | shim_bias.spice, the hand-written top level |
 | benches/ | ngspice decks, their shared pieces and the trim command bench |
-| scripts/ | Tcl trim procedure and ngspice runner |
-| signoff/ | shim_bias.toml, the copy of the locked limits, and pending |
-| tests/ | tcltest files, their inputs in cases/ and the planted fault in faults/ |
-| doc/ | design_review.rst and design_notes.rst |
+| layout/ | One Magic Tcl script for each drawn block |
+| scripts/ | Tcl trim procedure, ngspice runner, crossing-corner writer, and the layout picture script |
+| signoff/ | shim_bias.toml, one configuration for each drawn block, the copy of the locked limits, and pending |
+| tests/ | tcltest files, their inputs in cases/ and the planted faults in faults/ |
+| doc/ | design_review.rst, design_notes.rst and the layout pictures in plots/ |
 
 The schematics in xschem/ are typed out by xschem/leaf_schematics.tcl, and
 the code sweeps in tests/cases/ by tests/cases/trim_cases.tcl. Edit a script
