@@ -35,6 +35,14 @@ proc via1 {x y {pad 0.44}} {
     rect metal2 [expr {$x - 0.22}]  [expr {$y - 0.22}]  [expr {$x + 0.22}]  [expr {$y + 0.22}]
 }
 
+# Finger strips of one device, strapped alternately to two metal2 straps
+proc strap_strips {first pitch last even_y odd_y} {
+    for {set strip 0} {$strip <= $last} {incr strip} {
+        set x [expr {$first + $pitch*$strip}]
+        via1 $x [expr {$strip % 2 == 0 ? $even_y : $odd_y}] 0.40
+    }
+}
+
 proc via2 {x y} {
     rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
@@ -397,14 +405,7 @@ wire metal2 $nc_x $rn_head $nc_x $gate_mid 0.44
 
 set pc_strap $s_strap
 rect metal1 [expr {$mnc_x + 0.31}] $gate_low [expr {$mnc_x + 12.88}] $gate_high
-for {set strip 0} {$strip <= 10} {incr strip} {
-    set x [expr {$mnc_x + 0.145 + 1.29*$strip}]
-    if {$strip % 2 == 0} {
-        via1 $x $x_strap 0.40
-    } else {
-        via1 $x $pc_strap 0.40
-    }
-}
+strap_strips [expr {$mnc_x + 0.145}] 1.29 10 $x_strap $pc_strap
 wire metal2 [expr {$mnc_x + 1.435}] $pc_strap [expr {$mnc_x + 11.755}] $pc_strap 0.5
 
 # ============================================================================
@@ -422,14 +423,7 @@ for {set index 0} {$index < 5} {incr index} {
     rect metal1 [expr {$x - 0.60}] [expr {$band_y + 10.60}] [expr {$x + 5.81}] [expr {$band_y + 10.83}]
     rect metal1 [expr {$x - 0.60}] [expr {$band_y + 0.05}]  [expr {$x + 5.33}] [expr {$band_y + 0.28}]
     rect metal1 [expr {$x - 0.60}] $block_low [expr {$x - 0.30}] [expr {$band_y + 10.83}]
-    for {set strip 0} {$strip <= 12} {incr strip} {
-        set strip_x [expr {$x + 0.145 + 0.48*$strip}]
-        if {$strip % 2 == 0} {
-            via1 $strip_x $high_strap 0.40
-        } else {
-            via1 $strip_x $low_strap 0.40
-        }
-    }
+    strap_strips [expr {$x + 0.145}] 0.48 12 $high_strap $low_strap
 }
 
 # Each switch has its upper node on the even strips and its lower node on
