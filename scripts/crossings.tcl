@@ -10,7 +10,8 @@ set path [lindex $argv 0]
 
 # Each process runs at both temperature ends and both supply ends, with the
 # resistors and capacitors at the end that goes with its transistors and at
-# the opposite end. Typical transistors take both ends.
+# the opposite end. Typical transistors have no end of their own, so high is
+# listed for them only to give both ends in the same order.
 set same {tt high ss high ff low sf high fs low}
 
 set corners {}
