@@ -419,3 +419,39 @@ held. The worst figures of each process are given below.
 No block stopped working and no row was missed, so no crossing is kept as a
 row. The start-up current is given at every crossing, including those at
 -40 C, where the specification does not bind it.
+
+5 Model
+=======
+
+5.1 DC sweeps of the whole reference did not converge
+-----------------------------------------------------
+
+The first model bench took its points from .dc sweeps of supply and trim
+code. Every point restarted gmin stepping, so 480 points took 77 s at one
+corner, and at ff_hot, -40 C and 1.98 V (code 16) the sweep returned a false
+solution with -55 uA at the outputs after gmin and source stepping had
+failed. The bench now reads every point from a settled window of a
+transient, as the other benches do, and refuses a window outside 1 uA to
+50 uA or still moving by more than 0.1%.
+
+5.2 Knee window too short when cold
+-----------------------------------
+
+With output 1 stepped to 0.1 V below the rail, its current still moved by
+0.13% after 6 us at ss_cold and sf_cold, so the bench refused the fit. That
+window now lasts 16 us.
+
+5.3 Gate drive overflowed in strong inversion
+---------------------------------------------
+
+The inverse EKV interpolation 2 ln(exp(sqrt(IC)) - 1) overflowed at the
+inversion levels of the strong-inversion test case. The fit and the
+Verilog-A model both use the equal form 2 (x + ln(1 - exp(-x))), with
+x = sqrt(IC).
+
+5.4 Measure names printed twice
+-------------------------------
+
+The first fit deck gave each meas the name that it then echoed, and ngspice
+prints a meas result with its window ("name = value from= to="), which the
+figure reader refused as garbled. The meas results now carry an m prefix.
