@@ -258,6 +258,46 @@ and its peaking after each AC run, and every analysis opened a new plot in
 which the earlier vectors were gone. The results now live in one vector of
 the const plot, set by index.
 
+3.8 Noise analysis with nothing saved
+-------------------------------------
+
+The first noise bench kept a .save line from the transient benches, which
+left .noise without its own vectors, and ngspice stopped with "no data saved
+for Noise analysis". The deck printed its failing values. The noise bench
+now saves nothing explicitly, and it selects the Sparse solver because noise
+analysis refuses KLU.
+
+3.9 Shutdown current read before it settled
+-------------------------------------------
+
+The first shutdown bench read the supply current 100 us after the enable pin
+fell, while the output nodes were still discharging, so the figure was 6%
+high at fs_hot and fourteen times the settled value at 27 C. ngspice's
+default gmin of 1 pS also added about 0.1 nA, ten times the leakage at
+27 C. The transient now only proves a normal start and that PG reaches VDD
+and NG reaches VSS, and the figure comes from an operating point with the
+enable pin low, gmin at 10 fS and every output checked below 1 uA. With
+gmin at 1 fS the operating point did not converge at -40 C, and the check
+printed the failing value.
+
+3.10 Result vectors not cleared
+-------------------------------
+
+In ngspice vector(n) holds 0, 1, 2 and so on, so a result slot that a deck
+never sets holds a value that can read as a result. The noise, supply
+rejection, shutdown and transconductance decks clear their result vectors
+with 0*vector(n). The older decks set every slot before they read it.
+
+3.11 Plot script and gnuplot text
+---------------------------------
+
+gnuplot's enhanced text set the underscore of every corner name as a
+subscript, and an apostrophe in a title ended its quoted string, so the plot
+script uses the noenhanced option and doubles quotes in titles. It first
+expected five columns from wrdata, which with wr_singlescale writes the
+time column and one column for each of the five vectors, so it refused the
+start-up and brown-out data until it expected six.
+
 4 Runs
 ======
 
