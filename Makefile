@@ -7,20 +7,6 @@ all: netlist layout
 	signoff sim signoff/shim_bias.toml function --corner tt
 
 # ============================================================================
-# Leaf schematics
-# ============================================================================
-
-SCHEMATICS := xschem/shim_startup.sch xschem/shim_core.sch \
-              xschem/shim_cascode.sch xschem/shim_outbank.sch
-
-.PHONY: schematics
-schematics: $(SCHEMATICS)
-
-# The schematics are typed out by one script, so one run remakes all four.
-$(SCHEMATICS) &: xschem/leaf_schematics.tcl
-	tclsh xschem/leaf_schematics.tcl xschem
-
-# ============================================================================
 # Generated test inputs
 # ============================================================================
 
@@ -36,19 +22,14 @@ cases:
 .PHONY: check-generated
 check-generated:
 	@scratch=$$(mktemp -d); trap 'rm -rf "$$scratch"' EXIT; \
-	mkdir "$$scratch/xschem" "$$scratch/cases" && \
-	tclsh xschem/leaf_schematics.tcl "$$scratch/xschem" && \
-	tclsh tests/cases/trim_cases.tcl "$$scratch/cases" && \
-	for file in $(SCHEMATICS); do \
-	    cmp "$$scratch/xschem/$$(basename $$file)" "$$file" \
-	        || { echo "generated: $$file differs from its script" >&2; exit 1; }; \
-	done && \
-	test "$$(ls "$$scratch/cases" | sort)" = "$$(cd tests/cases && ls trim_*.txt | sort)" \
+	tclsh tests/cases/trim_cases.tcl "$$scratch" \
+	    || { echo "generated: trim_cases.tcl failed" >&2; exit 1; }; \
+	test "$$(ls "$$scratch" | sort)" = "$$(cd tests/cases && ls trim_*.txt | sort)" \
 	    || { echo "generated: tests/cases differs from trim_cases.tcl in its files" >&2; exit 1; }; \
-	for file in "$$scratch"/cases/*; do \
+	for file in "$$scratch"/*; do \
 	    cmp "$$file" "tests/cases/$$(basename $$file)" \
 	        || { echo "generated: tests/cases/$$(basename $$file) differs from its script" >&2; exit 1; }; \
-	done; echo "generated: schematics and test inputs match their scripts"
+	done; echo "generated: test inputs match their script"
 
 # ============================================================================
 # Leaf netlists

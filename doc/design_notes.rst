@@ -135,7 +135,7 @@ give the two forms different currents at the same bias, from -0.83% at
 sf_cold to +0.2% at fs_hot (hand runs of both forms outside sign-off, tt
 equal), so the copies drifted from the extracted mirror. The output copies
 are now twenty instances of 18/6 and their cascodes ten instances of 12/0.5,
-typed out as vectored xschem instances. At sf_cold the outputs then read
+drawn as vectored xschem instances. At sf_cold the outputs then read
 7.097 uA with the extracted cascode, against 7.098 uA with all four
 schematics before the change (`signoff sim ... function`). The 3-sigma output
 mismatch of the 40-sample set rose from 0.86% to 1.00%, inside its 1.5%
