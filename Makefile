@@ -111,6 +111,31 @@ doc/plots/%_layout.png: $(LAYOUT_DIR)/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # ============================================================================
+# Behavioural model
+# ============================================================================
+
+# The model bench compiles its own copy into its run folder, so this build
+# is for decks outside sign-off.
+OSDI := build/model/shim_bias.osdi
+
+.PHONY: model
+model: $(OSDI)
+
+$(OSDI): model/shim_bias.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ============================================================================
+# Datasheet plots
+# ============================================================================
+
+# The plots are committed, and each carries a note that it is generated.
+# They need gnuplot with its pngcairo terminal (Debian package gnuplot-nox).
+.PHONY: plots
+plots: netlist layout
+	tclsh scripts/plots.tcl
+
+# ============================================================================
 # Recorded runs outside CI
 # ============================================================================
 
@@ -125,6 +150,13 @@ range-ends: netlist layout
 crossings: netlist layout
 	tclsh scripts/crossings.tcl build/crossings/crossings.toml
 	signoff sim build/crossings/crossings.toml function startup --out build/crossings/run
+
+# The model is fitted at every corner by the model bench, then run over the
+# full grid of code, temperature, supply and output voltage.
+.PHONY: grid
+grid: netlist layout
+	signoff sim signoff/shim_bias.toml model --samples 0 --out build/grid/fit
+	tclsh scripts/grid.tcl build/grid/fit/spec/model build/grid
 
 # ============================================================================
 # Tests and sign-off
