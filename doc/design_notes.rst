@@ -141,6 +141,23 @@ schematics before the change (`signoff sim ... function`). The 3-sigma output
 mismatch of the 40-sample set rose from 0.86% to 1.00%, inside its 1.5%
 (`signoff run`, extracted).
 
+1.9 Bus taps shorted in the drawn core
+--------------------------------------
+
+The first drawn core joined each trim node to the unit buses on both sides
+with xschem bus taps. xschem reports "Bus tap shorted" when a tap's output
+is already named by another tap and exits with code 10, so the netlist rule
+refused the schematic. Each end of a segment bus now joins its node by name
+with a bus_connect entry.
+
+1.10 Wire labels did not name nets
+----------------------------------
+
+xschem does not take a net name from the lab attribute of a wire, so an
+unlabelled drawn net came out as net1 and the like, which would have broken
+probes such as xstartup.k. Every inner net that a bench or a layout names
+carries a lab_wire label.
+
 2 Layout
 ========
 
@@ -459,6 +476,78 @@ held. The worst figures of each process are given below.
 No block stopped working and no row was missed, so no crossing is kept as a
 row. The start-up current is given at every crossing, including those at
 -40 C, where the specification does not bind it.
+
+4.5 Drawn schematics against the typed-out ones
+-----------------------------------------------
+
+The four leaf schematics were first typed out by a script as grids of
+devices with a label on every pin. They are now drawn with wires, and the
+RS segments, the MN2 copies and the output copies are vectored instances.
+Before the script was retired, each new netlist was compared with the one
+that the script's schematic gave, with netgen and the kit's setup file.
+Every cell gave "Circuits match uniquely" with no property errors (12
+devices in shim_startup, 73 in shim_core, 7 in shim_cascode and 124 in
+shim_outbank). Only the names of series nodes (R0_5 is now R0[5]) and of
+vectored instances (XMN2a is now XMN2[7]) changed. The three block
+configurations then gave SIGNOFF PASS with the layouts matched against the
+new netlists.
+
+4.6 Model over the full grid
+----------------------------
+
+`make grid` fits the model at every corner with the model bench and runs it
+over codes 0 to 31, seven temperatures from -40 C to 105 C, five supplies
+from 1.62 V to 1.98 V and output 1 from 0.2 V to VDD - 0.6 V in 50 mV steps.
+The table below is from that run (model, fitted to the extracted blocks 1 to
+3 with the schematic output bank). The code is the one nearest 10 uA at
+27 C, 1.8 V and 0.9 V, and the low and high currents are the extremes at
+that code over the rest of the grid, so they hold the drift with
+temperature, which the specification does not bind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Lowest
+     - Highest
+     - Compliance, every code
+     - Line, every code
+   * - tt
+     - 16
+     - 8.18 uA
+     - 12.14 uA
+     - 0.036%
+     - 0.051%
+   * - ss_cold
+     - 21
+     - 8.29 uA
+     - 12.29 uA
+     - 0.036%
+     - 0.053%
+   * - ff_hot
+     - 10
+     - 8.25 uA
+     - 12.24 uA
+     - 0.036%
+     - 0.046%
+   * - sf_cold
+     - 21
+     - 8.29 uA
+     - 12.29 uA
+     - 0.038%
+     - 0.051%
+   * - fs_hot
+     - 10
+     - 8.24 uA
+     - 12.25 uA
+     - 0.034%
+     - 0.051%
+
+The model's compliance is its fitted output slope, and its line is one
+slope for every code, so those two columns repeat what the fit measured at
+code 16 and say nothing new about other codes. The transistors give
+compliance and line at the ends of the code range in section 4.3.
 
 5 Model
 =======
