@@ -126,8 +126,10 @@ first cut of the circuit, and R1 and R2 were changed again by C4.
      - risks CI time
      - The trim bench runs its whole code sweep in one ngspice process.
      - wall time printed by CI
-     - Met. The whole sign-off run of shim_bias.toml took 5.3 minutes on
-       8 cores (`signoff run -j 8`).
+     - Met. The model bench also runs its fit, comparison and model in
+       five ngspice processes for each corner. The whole sign-off run of
+       shim_bias.toml, model and stretch rows included, took 6.0 minutes on
+       8 cores (`signoff run`).
 
 2 Second review
 ===============
@@ -181,8 +183,8 @@ signoff/shim_bias.toml or as an entry of signoff/pending.
        netlists with the schematic shim_outbank, and a missing layout
        fails the run.
      - every row of `signoff run`
-     - Met for every row that is built. model_agreement is pending because
-       the model is not built.
+     - Met. model_agreement, whose fit and comparison both run the
+       extracted blocks, is at most 0.526% at fs_hot (`signoff run`).
 
 3 Review of the first cut
 =========================

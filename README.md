@@ -50,11 +50,11 @@ and the rows that repeat a row at the trimmed code.
 | startup_time | 10 us | 0.395 us | ss_cold, code 21 | blocks 1 to 3 extracted | signoff run |
 | startup_time_mismatch | 10 us | 0.267 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
 | startup_current | 0.5 uA | 0.205 uA | ff_hot, 105 C | blocks 1 to 3 extracted | signoff run |
-| output_mismatch | 1.5% at 3 sigma | 1.00% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 0.997% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
 | supply_power | 230 uW | 108.4 uW | tt | blocks 1 to 3 extracted | signoff run |
 | enable_restart | 10 us | 1.056 us | ss_cold | blocks 1 to 3 extracted | signoff run |
 | shutdown_output | 0.1 uA | 0.00026 uA | fs_hot | blocks 1 to 3 extracted | signoff run |
-| model_agreement | 2% | not measured | | | the model is not built |
+| model_agreement | 2% | 0.526% | fs_hot, code 15, 1.62 V | model against blocks 1 to 3 extracted | signoff run |
 | kick_released (project row) | 50 mV | 16.3 mV | fs_hot, -40 C | blocks 1 to 3 extracted | signoff run |
 | brownout_recovery (project row) | 10 us | 3.55 us | ss_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
 | loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
@@ -74,10 +74,17 @@ PASS.
 | shim_core | 6,177 um² | 10,000 um² | drain_sensitivity, at most 1% | 0.077% at fs_hot |
 | shim_cascode | 7,369 um² | 9,000 um² | copy_error, at most 1.5% | 0.017% at sf_cold |
 
+The reported rows for a receiver designer (output noise, supply rejection
+against frequency, supply current when shut down and the transconductance
+of a load) are in doc/datasheet.rst, section 4, from the same run.
+
 The planted faults are caught. The kick gate tied to VSS fails startup_time
-in shim_bias.toml, and an RS segment contact left out of the core's layout
-fails the LVS of shim_core. signoff/pending lists every row and part that is
-not met or not built yet, and CI prints it. The ends of the trim range and
+in shim_bias.toml. The 16-unit RS segment drawn with 8 units, in schematic
+and layout alike, fails model_agreement, because the model's unit count
+against code is the drawn one and no fit reaches the slipped currents. An RS
+segment contact left out of the core's layout fails the LVS of shim_core.
+signoff/pending lists every row and part that is not met or not built yet,
+and CI prints it. The ends of the trim range and
 the crossing corners were run outside CI (`make range-ends`, `make
 crossings`), and doc/design_notes.rst records their figures.
 
@@ -92,7 +99,7 @@ in batch into build/layout/. The matching is listed below.
 | shim_core | MN1 in the middle of the eight MN2 copies with a dummy at each end, RS as 16 columns of four units with the segments interdigitated about the centre and a dummy column at each end, RN as two strips between dummies |
 | shim_cascode | MPA and MPB as two rows of two-finger units in the order A B A B over B A B A, with a dummy finger at each row end, MPCA and MPCB each in a well tied to its source, RC as three strips |
 
-The pictures in doc/plots/ are generated from the layouts by `make
+The layout pictures in doc/plots/ are generated from the layouts by `make
 pictures`.
 
 ## 4 Pins
@@ -113,7 +120,8 @@ the start-up and loop benches can measure and inject there.
 ## 5 Use
 
 The project needs the machine's tools on PATH (ngspice, xschem, magic,
-netgen, klayout, tclsh and make) and the sky130A kit under PDK_ROOT. It also needs `signoff`,
+netgen, klayout, openvaf, tclsh and make) and the sky130A kit under
+PDK_ROOT. It also needs `signoff`,
 the sign-off command of this machine, which judges every figure against the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything failing stands in signoff/pending.
@@ -133,22 +141,39 @@ interpreter that $PYTHON_EXE names:
 
     make pictures
 
+The datasheet plots are drawn by gnuplot (Debian package gnuplot-nox) from
+`signoff sim` runs of the extracted reference, in about four minutes:
+
+    make plots
+
+The behavioural model is compiled by OpenVAF into build/model/, and `make
+grid` fits it at every corner and runs it over the full grid of code,
+temperature, supply and output voltage:
+
+    make model
+    make grid
+
+This design has no logic, so the specification's items for logic (a
+self-checking bench around the model, a reset test in Icarus and the
+OpenROAD flow) do not apply to it.
+
 ## 6 Files
 
 The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | The four leaf schematics, the script that types them out, and the xschemrc |
+| xschem/ | The four leaf schematics and the xschemrc |
 | spice/ | shim_bias.spice, the hand-written top level |
-| benches/ | ngspice decks, their shared pieces and the trim command bench |
+| benches/ | ngspice decks, their shared pieces, the trim and model command benches, and the plot decks in plots/ |
 | layout/ | One Magic Tcl script for each drawn block |
-| scripts/ | Tcl trim procedure, ngspice runner, crossing-corner writer, and the layout picture script |
+| model/ | shim_bias.va, the Verilog-A model |
+| scripts/ | Tcl trim procedure, model fit, ngspice runner, crossing-corner writer, full-grid script, datasheet plot script and layout picture script |
 | signoff/ | shim_bias.toml, one configuration for each drawn block, the copy of the locked limits, and pending |
 | tests/ | tcltest files, their inputs in cases/ and the planted faults in faults/ |
-| doc/ | design_review.rst, design_notes.rst and the layout pictures in plots/ |
+| doc/ | datasheet.rst, design_review.rst, design_notes.rst, and the plots and layout pictures in plots/ |
 
-The schematics in xschem/ are typed out by xschem/leaf_schematics.tcl, and
-the code sweeps in tests/cases/ by tests/cases/trim_cases.tcl. Edit a script
-and run `make schematics` or `make cases`. `make test` checks that the
-committed files match their scripts.
+The code sweeps in tests/cases/ are typed out by tests/cases/trim_cases.tcl.
+Edit the script and run `make cases`. `make test` checks that the committed
+files match it. The plots in doc/plots/ are generated by scripts/plots.tcl
+and scripts/layout_png.py and say so in each picture.
