@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ngspice.tcl]
+namespace import shim::ngspice::require_env shim::ngspice::read_text
 source [file join $root scripts model.tcl]
 
 # ============================================================================
@@ -37,20 +38,6 @@ set va_source     [file join $root model shim_bias.va]
 # ============================================================================
 # Helpers
 # ============================================================================
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc write_text {path text} {
     set channel [open $path w]

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ngspice.tcl]
+namespace import shim::ngspice::require_env shim::ngspice::read_text
 source [file join $root scripts trim.tcl]
 
 # ============================================================================
@@ -26,20 +27,6 @@ set codes         $shim::trim::codes
 # ============================================================================
 # Helpers
 # ============================================================================
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc seconds {value} {
     format %.6g $value

@@ -23,7 +23,25 @@ set ng_nomodcheck
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    namespace export run check_log figures is_number
+    namespace export run check_log figures is_number require_env read_text
+}
+
+# ============================================================================
+# Bench inputs
+# ============================================================================
+
+proc shim::ngspice::require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc shim::ngspice::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # ============================================================================

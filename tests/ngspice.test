@@ -165,4 +165,31 @@ test ngspice-bad-option {an unknown option fails} -body {
     shim::ngspice::run [run_folder ngspice_option] divider $divider {vmid} -seconds 5
 } -returnCodes error -result {unknown option -seconds}
 
+# ============================================================================
+# Bench inputs
+# ============================================================================
+
+test ngspice-env-unset {an unset environment variable fails} -body {
+    unset -nocomplain ::env(SHIM_TEST_UNSET)
+    shim::ngspice::require_env SHIM_TEST_UNSET
+} -returnCodes error -result {environment variable SHIM_TEST_UNSET is not set}
+
+test ngspice-env-empty {an empty environment variable fails} -body {
+    set ::env(SHIM_TEST_EMPTY) ""
+    shim::ngspice::require_env SHIM_TEST_EMPTY
+} -cleanup {
+    unset -nocomplain ::env(SHIM_TEST_EMPTY)
+} -returnCodes error -result {environment variable SHIM_TEST_EMPTY is not set}
+
+test ngspice-env-set {a set environment variable is returned} -body {
+    set ::env(SHIM_TEST_SET) /tmp/header.spice
+    shim::ngspice::require_env SHIM_TEST_SET
+} -cleanup {
+    unset -nocomplain ::env(SHIM_TEST_SET)
+} -result /tmp/header.spice
+
+test ngspice-read-missing {a file that is not there fails} -body {
+    shim::ngspice::read_text [file join $cases no_such_file.log]
+} -returnCodes error -match glob -result {couldn't open *no_such_file.log*}
+
 cleanupTests
