@@ -21,25 +21,25 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     // Parameters
     // ========================================================================
 
-    // core law, fitted at each corner
+    // core law, fitted at each corner (defaults from the fit at tt)
     parameter real r_unit    = 186.0   from (0:inf);    // Ohm, one RS unit at tnom
-    parameter real tc1_unit  = 3.1e-4;                  // 1/K
-    parameter real tc2_unit  = 0.0;                     // 1/K^2
-    parameter real i_spec    = 8.2e-6  from (0:inf);    // A, specific current of MN1 seen at an output
-    parameter real tc1_spec  = 3.7e-3;                  // 1/K
-    parameter real tc2_spec  = 0.0;                     // 1/K^2
+    parameter real tc1_unit  = 5.11e-4;                 // 1/K
+    parameter real tc2_unit  = -1.20e-6;                // 1/K^2
+    parameter real i_spec    = 8.22e-6 from (0:inf);    // A, specific current of MN1 seen at an output
+    parameter real tc1_spec  = 3.49e-3;                 // 1/K
+    parameter real tc2_spec  = 6.5e-8;                  // 1/K^2
     parameter real tnom      = 27.0;                    // C
 
     // supply and output
-    parameter real line      = 2.6e-3;                  // 1/V, relative output change per supply volt
+    parameter real line      = 2.58e-3;                 // 1/V, relative output change per supply volt
     parameter real vdd_nom   = 1.8     from (0:inf);    // V
-    parameter real lambda    = 5e-4;                    // 1/V, output change per volt below VDD/2
-    parameter real v_knee    = 0.05    from (0:inf);    // V, headroom scale of the output knee
+    parameter real lambda    = 4.5e-4;                  // 1/V, output change per volt below VDD/2
+    parameter real v_knee    = 0.056   from (0:inf);    // V, headroom scale of the output knee
     parameter real gain1     = 1.0     from (0:inf);    // output copy over the mean output
     parameter real gain2     = 1.0     from (0:inf);
     parameter real gain3     = 1.0     from (0:inf);
     parameter real gain4     = 1.0     from (0:inf);
-    parameter real supply_ratio = 2.0  from [0:inf);    // internal supply current over the mean output
+    parameter real supply_ratio = 2.01 from [0:inf);    // internal supply current over the mean output
 
     // pins
     parameter real v_edge    = 0.02    from (0:inf);    // V, width of the logic threshold at VDD/2

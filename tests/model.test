@@ -295,7 +295,7 @@ test model-compiled-law {the compiled model follows the Tcl law to 0.01 %} -body
         "ren vdd en 1k" \
         "vt4 trim4 0 dc 1.8" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
         "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 card" \
-        ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc1_spec=0 line=0" \
+        ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 line=0" \
         "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" \
         ".control" \
         "pre_osdi $osdi" \
