@@ -41,9 +41,10 @@ save i(vm1) i(vm2) i(vm3) i(vm4) v(ng) v(pg)
 * Results live in the const plot and are set by index, because every
 * analysis opens a new plot. The kick makes the zero-current state no
 * solution, but a failed operating point would fall back to a transient one,
-* so the point is checked.
+* so the point is checked. vector(n) counts up from 0, so the slots are
+* cleared first.
 setplot const
-let results = vector(3)
+let results = 0*vector(3)
 
 op
 let results[0] = (i(vm1) ge 1e-6) * (i(vm1) le 50e-6) * (i(vm2) ge 1e-6) * (i(vm2) le 50e-6)
