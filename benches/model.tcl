@@ -4,7 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ngspice.tcl]
-namespace import shim::ngspice::require_env shim::ngspice::read_text
+namespace import shim::ngspice::require_env shim::ngspice::read_text shim::ngspice::analysis_temp
 source [file join $root scripts model.tcl]
 
 # ============================================================================
@@ -47,10 +47,6 @@ proc write_text {path text} {
 
 proc seconds {value} {
     format %.6g $value
-}
-
-proc analysis_temps {logfile} {
-    regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} [read_text $logfile]
 }
 
 proc fail_figure {reason} {
@@ -133,11 +129,11 @@ proc window_measures {ends meters} {
     return [list [join $lines \n] $wanted]
 }
 
-proc deck {title includes stimulus dut outputs stop control {temp {}}} {
+proc deck {title includes stimulus dut outputs meters stop control {temp {}}} {
     global step
     set lines [list $title $includes "" "* supply, enable and trim bus" $stimulus \
         "rsup vramp vdd 1" "ren vramp en 1k" "" "* reference and outputs" $dut $outputs "" \
-        ".save all" ".options method=gear" ".control"]
+        ".save [join [lmap meter $meters {format i(%s) $meter}]]" ".options method=gear" ".control"]
     if {$temp ne ""} {
         lappend lines "option temp = $temp"
     }
@@ -256,9 +252,8 @@ try {
         set name fit_[string map {- m} $fit_temp]
         set result [shim::ngspice::run $folder $name \
             [deck "shim-bias model fit at $fit_temp C" $includes $sources $dut $fit_outputs \
-                 [lindex $ends end] $measures $fit_temp] $wanted]
-        set temps_run [analysis_temps [file join $folder $name.log]]
-        if {[llength $temps_run] != 2 || abs([lindex $temps_run 1] - $fit_temp) > 1e-6} {
+                 $meters [lindex $ends end] $measures $fit_temp] $wanted]
+        if {abs([analysis_temp [file join $folder $name.log]] - $fit_temp) > 1e-6} {
             error "fit run $name did not run at $fit_temp C"
         }
         set rows [window_currents $result [llength $windows] $meters "fit at $fit_temp C"]
@@ -344,9 +339,8 @@ try {
 
     set result [shim::ngspice::run $folder compare \
         [deck "shim-bias transistors over the supply sweep" $includes $sources $dut $outputs \
-             [lindex $ends end] $measures] $wanted]
-    set temps_run [analysis_temps [file join $folder compare.log]]
-    if {[llength $temps_run] != 2 || abs([lindex $temps_run 1] - $temp) > 1e-6} {
+             $compare_meters [lindex $ends end] $measures] $wanted]
+    if {abs([analysis_temp [file join $folder compare.log]] - $temp) > 1e-6} {
         error "transistor comparison did not run at the corner's $temp C"
     }
     set transistors [window_currents $result [llength $windows] $compare_meters "transistors"]
@@ -356,9 +350,8 @@ try {
     set model_dut "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias_$corner"
     set result [shim::ngspice::run $folder model \
         [deck "shim-bias model over the supply sweep" $model_includes $sources $model_dut $outputs \
-             [lindex $ends end] "pre_osdi $osdi\n$measures"] $wanted]
-    set temps_run [analysis_temps [file join $folder model.log]]
-    if {[llength $temps_run] != 2 || abs([lindex $temps_run 1] - $temp) > 1e-6} {
+             $compare_meters [lindex $ends end] "pre_osdi $osdi\n$measures"] $wanted]
+    if {abs([analysis_temp [file join $folder model.log]] - $temp) > 1e-6} {
         error "model comparison did not run at the corner's $temp C"
     }
     set models [window_currents $result [llength $windows] $compare_meters "model"]

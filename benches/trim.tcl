@@ -4,7 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ngspice.tcl]
-namespace import shim::ngspice::require_env shim::ngspice::read_text
+namespace import shim::ngspice::require_env shim::ngspice::read_text shim::ngspice::analysis_temp
 source [file join $root scripts trim.tcl]
 
 # ============================================================================
@@ -30,13 +30,6 @@ set codes         $shim::trim::codes
 
 proc seconds {value} {
     format %.6g $value
-}
-
-proc analysis_temp {logfile} {
-    if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} [read_text $logfile] -> temp]} {
-        error "no analysis temperature in $logfile"
-    }
-    return $temp
 }
 
 proc fail_figure {code reason} {

@@ -23,7 +23,7 @@ set ng_nomodcheck
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    namespace export run check_log figures is_number require_env read_text
+    namespace export run check_log figures is_number require_env read_text analysis_temp
 }
 
 # ============================================================================
@@ -42,6 +42,18 @@ proc shim::ngspice::read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# A deck of one analysis must say once at which temperature it ran.
+proc shim::ngspice::analysis_temp {logfile} {
+    set found [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} [read_text $logfile]]
+    if {[llength $found] == 0} {
+        error "no analysis temperature in $logfile"
+    }
+    if {[llength $found] != 2} {
+        error "[expr {[llength $found] / 2}] analyses in $logfile, not one"
+    }
+    return [lindex $found 1]
 }
 
 # ============================================================================

@@ -6,6 +6,8 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts ngspice.tcl]
+namespace import shim::ngspice::read_text shim::ngspice::is_number
 
 # ============================================================================
 # Settings
@@ -55,22 +57,11 @@ foreach argument $argv {
 # Files and numbers
 # ============================================================================
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-proc is_number {text} {
-    expr {[string is double -strict $text] && ![string match -nocase *n* $text]}
 }
 
 proc numbers {values} {

@@ -192,4 +192,18 @@ test ngspice-read-missing {a file that is not there fails} -body {
     shim::ngspice::read_text [file join $cases no_such_file.log]
 } -returnCodes error -match glob -result {couldn't open *no_such_file.log*}
 
+test ngspice-temp-one {the one analysis temperature is read} -body {
+    shim::ngspice::analysis_temp [file join $cases ngspice_final.log]
+} -result 27.000000
+
+test ngspice-temp-none {a log without an analysis fails} -body {
+    shim::ngspice::analysis_temp [makeFile "Circuit: divider\n" no_analysis.log]
+} -returnCodes error -match glob -result {no analysis temperature in *no_analysis.log}
+
+test ngspice-temp-two {a log of two analyses fails} -body {
+    shim::ngspice::analysis_temp [makeFile [join [list \
+        "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000" \
+        "Doing analysis at TEMP = 105.000000 and TNOM = 27.000000"] \n] two_analyses.log]
+} -returnCodes error -match glob -result {2 analyses in *two_analyses.log, not one}
+
 cleanupTests
