@@ -113,9 +113,11 @@ try {
                 lassign $row vout code current
                 set code [expr {round($code)}]
                 set vout [format %.2f $vout]
-                dict set grid $temp $vdd $code $vout [expr {abs($current)}]
+                set current [shim::model::current $current \
+                    "output 1 at $corner, $temp C, $vdd V, code $code, $vout V"]
+                dict set grid $temp $vdd $code $vout $current
                 lappend table [format "%-8s %5s %5s %4d %6s %12.5f" $corner $temp $vdd $code $vout \
-                    [expr {abs($current) * 1e6}]]
+                    [expr {$current * 1e6}]]
             }
         }
 
