@@ -198,12 +198,6 @@ try {
             $shim::trim::settle_pct [join $unsettled {, }]]
     }
 
-    for {set code 1} {$code < $codes} {incr code} {
-        if {[lindex $sweep $code 1] <= [lindex $sweep [expr {$code - 1}] 1]} {
-            puts stderr "trim: note: the sweep does not rise from code [expr {$code - 1}] to $code"
-        }
-    }
-
     # ========================================================================
     # Chosen code
     # ========================================================================
@@ -212,7 +206,7 @@ try {
     # file that cannot be read stops the bench.
     try {
         set chosen [shim::trim::pick_file $sweep_file $target]
-    } trap {SHIM TRIM RANGE} {message} {
+    } trap {SHIM TRIM} {message} {
         fail_figure {} $message
     }
 

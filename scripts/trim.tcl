@@ -9,6 +9,9 @@ namespace eval shim::trim {
     variable current_low  5e-6
     variable current_high 15e-6
     variable current_max  1e-3
+    variable running_low  1e-6
+    variable running_high 50e-6
+    variable tie_pct      1e-6
     variable flat_pct     1
     variable settle_pct   0.2
     variable failing_pct  100
@@ -81,6 +84,33 @@ proc shim::trim::check_sweep {sweep} {
     return [lsort -integer -index 0 $rows]
 }
 
+# Every code of a part that runs lies inside the benches' running window, so
+# a dead or runaway code means a part that cannot be trimmed.
+proc shim::trim::check_running {rows} {
+    variable running_low
+    variable running_high
+    foreach row $rows {
+        lassign $row code current
+        if {$current < $running_low || $current > $running_high} {
+            throw {SHIM TRIM SWEEP} [format "code %d at %.4g uA is outside the running window, %.4g uA to %.4g uA" \
+                $code [expr {$current * 1e6}] [expr {$running_low * 1e6}] [expr {$running_high * 1e6}]]
+        }
+    }
+}
+
+# A higher code shorts more of RS, so the current must rise at every step.
+proc shim::trim::check_rising {rows} {
+    set previous {}
+    foreach row $rows {
+        lassign $row code current
+        if {$previous ne "" && $current <= [lindex $previous 1]} {
+            throw {SHIM TRIM SWEEP} [format "the sweep does not rise from code %d at %.4g uA to code %d at %.4g uA" \
+                [lindex $previous 0] [expr {[lindex $previous 1] * 1e6}] $code [expr {$current * 1e6}]]
+        }
+        set previous $row
+    }
+}
+
 # ============================================================================
 # Code choice
 # ============================================================================
@@ -88,6 +118,7 @@ proc shim::trim::check_sweep {sweep} {
 proc shim::trim::pick {sweep {target 10e-6}} {
     variable number
     variable flat_pct
+    variable tie_pct
     if {![regexp -- $number $target] || $target <= 0} {
         error "target '$target' is not a positive number"
     }
@@ -110,16 +141,30 @@ proc shim::trim::pick {sweep {target 10e-6}} {
             [expr {$target * 1e6}] $span]
     }
 
-    # A tie goes to the lower code, which is met first in ascending order.
+    check_running $rows
+    check_rising $rows
+
+    # Offsets within tie_pct of the target count as equal, so that a tie
+    # decided by rounding still goes to the lower code.
+    set tie      [expr {$tie_pct / 100.0 * $target}]
     set best     {}
     set distance {}
     foreach row $rows {
         lassign $row code current
         set offset [expr {abs($current - $target)}]
-        if {$best eq "" || $offset < $distance} {
+        if {$best eq "" || $offset < $distance - $tie} {
             set best     $code
             set distance $offset
         }
+    }
+
+    # A monotonic sweep always brackets the target about the nearest code,
+    # so this guards the checks above.
+    set below [lindex $rows [expr {max($best - 1, 0)}] 1]
+    set above [lindex $rows [expr {min($best + 1, [llength $rows] - 1)}] 1]
+    if {$target < $below || $target > $above} {
+        throw {SHIM TRIM SWEEP} [format "code %d does not bracket %.4g uA between its neighbours, %.4g uA and %.4g uA" \
+            $best [expr {$target * 1e6}] [expr {$below * 1e6}] [expr {$above * 1e6}]]
     }
     return $best
 }

@@ -77,10 +77,19 @@ test trim-nearer-upper {10.06 uA at code 12 beats 9.77 uA at code 11} -body {
 test trim-tie-lower {an exact tie goes to the lower code} -body {
     set rows {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend rows [list $code [expr {0.25e-6 + 0.5e-6 * $code}]]
+        lappend rows [list $code [expr {2.5e-6 + 0.5e-6 * $code}]]
     }
-    shim::trim::pick $rows 1e-6
-} -result 1
+    shim::trim::pick $rows 10.25e-6
+} -result 15
+
+test trim-tie-rounded {9.7 uA and 10.3 uA tie, though rounding favours 10.3 uA} -body {
+    shim::trim::pick_file [case trim_tie.txt]
+} -result 16
+
+test trim-tie-resolved {a step of 0.01 % decides between near neighbours} -body {
+    list [shim::trim::pick_file [case trim_tie.txt] 10.0001e-6] \
+         [shim::trim::pick_file [case trim_tie.txt] 9.9999e-6]
+} -result {17 16}
 
 # ============================================================================
 # Refused sweeps
@@ -190,9 +199,43 @@ test trim-garbled-middle {a milliampere in the middle of a list fails} -body {
     shim::trim::pick [lreplace [known_sweep] 12 12 {12 1.5e-3}]
 } -returnCodes error -match glob -result {sweep row 13: current 1.5e-3 A is garbled*}
 
-test trim-largest-current {1 mA itself is still read} -body {
-    shim::trim::pick [lreplace [known_sweep] 31 31 {31 1e-3}] 20e-6
-} -result 28
+test trim-largest-current {1 mA is read, then refused as outside the running window} -body {
+    range_error {shim::trim::pick [lreplace [known_sweep] 31 31 {31 1e-3}] 20e-6}
+} -result {1 {SHIM TRIM SWEEP} {code 31 at 1000 uA is outside the running window, 1 uA to 50 uA}}
+
+# ============================================================================
+# Sweeps that bracket the target but are not a working part
+# ============================================================================
+
+test trim-dead-code {a sweep with code 0 dead at 1 pA is refused} -body {
+    range_error {shim::trim::pick_file [case trim_dead_code.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*trim_dead_code.txt: code 0 at 1e-06 uA is outside the running window, 1 uA to 50 uA}}
+
+test trim-runaway-code {a sweep with code 31 at 420 uA is refused} -body {
+    range_error {shim::trim::pick_file [case trim_runaway_code.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*trim_runaway_code.txt: code 31 at 420 uA is outside the running window, 1 uA to 50 uA}}
+
+test trim-window-edges {1 uA and 50 uA themselves lie inside the running window} -body {
+    set rows [lreplace [known_sweep] 0 0 {0 1e-6}]
+    set rows [lreplace $rows 31 31 {31 50e-6}]
+    shim::trim::pick $rows
+} -result 16
+
+test trim-glitch {a row at exactly 10 uA out of order is refused} -body {
+    range_error {shim::trim::pick_file [case trim_glitch.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*the sweep does not rise from code 24 at 16.2 uA to code 25 at 10 uA}}
+
+test trim-falling {a sweep falling with code is refused} -body {
+    range_error {shim::trim::pick_file [case trim_falling.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*the sweep does not rise from code 0 at 24.35 uA to code 1 at 22.97 uA}}
+
+test trim-bit-reversed {a sweep with the bus in reverse bit order is refused} -body {
+    range_error {shim::trim::pick_file [case trim_bit_reversed.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*the sweep does not rise from code 1 at 10.16 uA to code 2 at 6.375 uA}}
+
+test trim-equal-neighbours {two codes with the same current are refused} -body {
+    range_error {shim::trim::pick [lreplace [known_sweep] 9 9 [list 9 [lindex [known_sweep] 8 1]]]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {the sweep does not rise from code 8 at 6.375 uA to code 9 at 6.375 uA}}
 
 # ============================================================================
 # Sweep files

@@ -83,6 +83,36 @@ write_case trim_flat.txt "9.6 uA at every code within 0.3 %, as with the trim bu
     [geometric 9.6e-6 1.0001 0]
 
 # ============================================================================
+# Sweeps that bracket the target but are not a working part
+# ============================================================================
+
+write_case trim_dead_code.txt "12 uA to 18 uA with code 0 dead at 1 pA" \
+    [with_current $above 0 1e-12]
+write_case trim_runaway_code.txt "1 uA to 4 uA with code 31 running away to 420 uA" \
+    [with_current [geometric 1e-6 [expr {pow(4.0, 1.0 / 31)}] 0] 31 4.2e-4]
+write_case trim_glitch.txt "6 % sweep with code 25 reading exactly 10 uA" \
+    [with_current $known 25 1e-5]
+write_case trim_falling.txt "6 % sweep falling with code" \
+    [lmap row $known current [lreverse [lmap row $known {lindex $row 1}]] {list [lindex $row 0] $current}]
+
+proc reversed_bits {code} {
+    set result 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set result [expr {($result << 1) | (($code >> $bit) & 1)}]
+    }
+    return $result
+}
+write_case trim_bit_reversed.txt "6 % sweep with the trim bus wired in reverse bit order" \
+    [lmap row $known {list [lindex $row 0] [lindex $known [reversed_bits [lindex $row 0]] 1]}]
+
+# ============================================================================
+# Tie between neighbours
+# ============================================================================
+
+write_case trim_tie.txt "9.7 uA at code 16 and 10.3 uA at code 17, equally far from 10 uA" \
+    [geometric 9.7e-6 [expr {10.3 / 9.7}] 16]
+
+# ============================================================================
 # Current cut short before its exponent
 # ============================================================================
 
