@@ -42,7 +42,7 @@ NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 PORTS_shim_startup := VDD VSS EN PG NG
 PORTS_shim_core    := VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-PORTS_shim_cascode := VDD VSS PG PC NC
+PORTS_shim_cascode := VDD VSS PG PC NC PD
 PORTS_shim_outbank := VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4
 
 .PHONY: netlist
@@ -94,6 +94,11 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 	! grep -qiE '^(error|.*\<error\>:)' $(@D)/$*.log || fail "error in the log"; \
 	test -s $@ || fail "no GDS written"; \
 	echo "layout: $@"
+
+# Centroid of each RS segment from the unit positions in the core's GDS
+.PHONY: centroids
+centroids: $(LAYOUT_DIR)/shim_core.gds
+	$(PYTHON_EXE) scripts/centroids.py $<
 
 # ============================================================================
 # Layout pictures

@@ -10,7 +10,8 @@ shim_cascode copy error bench
 vsup   vsupply 0       {vdd}
 rsup   vsupply vdd     1
 
-xdut   vdd     0       pg      pc      nc      shim_cascode
+* PD only feeds amplifier gates in the next block, so it is left open.
+xdut   vdd     0       pg      pc      nc      pd      shim_cascode
 
 * ============================================================================
 * Input sink and output hold

@@ -26,7 +26,7 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
 
 .control
 save i(vm1) i(vm2) i(vm3) i(vm4) v(vdd) v(xdut.pg) v(xdut.pc)
-+ v(xdut.xsplit.xcascode.a) v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.s)
++ v(xdut.xsplit.pd) v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.s)
 tran 20n 40u 0 20n
 
 * ============================================================================
@@ -41,7 +41,7 @@ let ending = 40u
 * of the supply, so its drain-source voltage is the branch's slack.
 let drops = vector(6)
 let index = 0
-foreach drop v(vdd)-v(xdut.pg) v(vdd)-v(xdut.xsplit.xcascode.a) v(xdut.pg)-v(xdut.pc) v(xdut.pc)-v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.x)-v(xdut.xsplit.xcore.s) v(xdut.xsplit.xcore.s)
+foreach drop v(vdd)-v(xdut.pg) v(vdd)-v(xdut.xsplit.pd) v(xdut.pg)-v(xdut.pc) v(xdut.pc)-v(xdut.xsplit.xcore.x) v(xdut.xsplit.xcore.x)-v(xdut.xsplit.xcore.s) v(xdut.xsplit.xcore.s)
   let level = -1
   let across = $drop
   meas tran level avg across from=38u to=40u

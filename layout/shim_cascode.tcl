@@ -324,8 +324,10 @@ pin PG  metal1 60.0 [expr {$channel - 0.5}] 62.0 [expr {$channel + 0.5}] 3
 pin PC  metal3 [lindex $pc_spine 0] 19.0 [lindex $pc_spine 1] 20.0 4
 pin NC  metal2 157.0 [lindex $bus_a_high 0] 158.0 [lindex $bus_a_high 1] 5
 
-box 100.0 [lindex $bus_a_low 0] 101.0 [lindex $bus_a_low 1]
-label A c metal2
+# PD, the drain of MPA, leaves on the lower A bus across the rings
+bus metal2 0 2.0 $bus_a_low
+pin PD  metal2 0 [lindex $bus_a_low 0] 1.0 [lindex $bus_a_low 1] 6
+
 box 100.0 [lindex $bus_b_high 0] 101.0 [lindex $bus_b_high 1]
 label B c metal2
 

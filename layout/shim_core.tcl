@@ -28,30 +28,39 @@ proc mcon {x y} {
     rect metal1 [expr {$x - 0.22}]  [expr {$y - 0.22}]  [expr {$x + 0.22}]  [expr {$y + 0.22}]
 }
 
-proc via1 {x y {pad 0.44}} {
-    set half [expr {$pad/2}]
-    rect via1   [expr {$x - 0.13}]  [expr {$y - 0.13}]  [expr {$x + 0.13}]  [expr {$y + 0.13}]
-    rect metal1 [expr {$x - $half}] [expr {$y - 0.22}]  [expr {$x + $half}] [expr {$y + 0.22}]
-    rect metal2 [expr {$x - 0.22}]  [expr {$y - 0.22}]  [expr {$x + 0.22}]  [expr {$y + 0.22}]
+# A via of several cuts is one contact area, which Magic fills with a grid
+# of cuts. Every via on a current path has at least two by two.
+proc via1 {x y {pad 0.44} {cuts 1} {rows {}}} {
+    if {$rows eq ""} {
+        set rows $cuts
+    }
+    set half_w [expr {(0.26 + 0.32*($cuts - 1))/2}]
+    set half_h [expr {(0.26 + 0.32*($rows - 1))/2}]
+    set pad_x  [expr {max($pad/2, $half_w + 0.09)}]
+    rect via1   [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+    rect metal1 [expr {$x - $pad_x}] [expr {$y - $half_h - 0.09}] [expr {$x + $pad_x}] [expr {$y + $half_h + 0.09}]
+    rect metal2 [expr {$x - $half_w - 0.09}] [expr {$y - $half_h - 0.09}] \
+                [expr {$x + $half_w + 0.09}] [expr {$y + $half_h + 0.09}]
 }
 
 # Finger strips of one device, strapped alternately to two metal2 straps
-proc strap_strips {first pitch last even_y odd_y} {
+proc strap_strips {first pitch last even_y odd_y {rows 1}} {
     for {set strip 0} {$strip <= $last} {incr strip} {
         set x [expr {$first + $pitch*$strip}]
-        via1 $x [expr {$strip % 2 == 0 ? $even_y : $odd_y}] 0.40
+        via1 $x [expr {$strip % 2 == 0 ? $even_y : $odd_y}] 0.40 1 $rows
     }
 }
 
-proc via2 {x y} {
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+proc via2 {x y {cuts 1}} {
+    set half [expr {(0.28 + 0.4*($cuts - 1))/2}]
+    rect via2   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal2 [expr {$x - $half - 0.08}] [expr {$y - $half - 0.08}] [expr {$x + $half + 0.08}] [expr {$y + $half + 0.08}]
+    rect metal3 [expr {$x - $half - 0.11}] [expr {$y - $half - 0.11}] [expr {$x + $half + 0.11}] [expr {$y + $half + 0.11}]
 }
 
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
+proc stack {x y {cuts 1}} {
+    via1 $x $y 0.44 $cuts
+    via2 $x $y $cuts
 }
 
 proc wire {layer x1 y1 x2 y2 width} {
@@ -84,6 +93,33 @@ proc tap_ring {x1 y1 x2 y2} {
     tap_line $x2 $y1 $x2 $y2
 }
 
+# Metal1 over a tap line, broken where a wire of another net crosses it.
+# Each crossing is given as its centre and half width along the line.
+proc strap_line {x1 y1 x2 y2 {crossings {}}} {
+    set across [expr {$y1 == $y2 ? $y1 : $x1}]
+    set low    [expr {$y1 == $y2 ? min($x1, $x2) : min($y1, $y2)}]
+    set high   [expr {$y1 == $y2 ? max($x1, $x2) : max($y1, $y2)}]
+    set pieces {}
+    set start  $low
+    foreach {centre half} [lsort -real -stride 2 $crossings] {
+        lappend pieces $start [expr {$centre - $half - 0.14}]
+        set start [expr {$centre + $half + 0.14}]
+    }
+    lappend pieces $start $high
+    foreach {from to} $pieces {
+        if {$to - $from < 0.6} {
+            continue
+        }
+        if {$y1 == $y2} {
+            rect metal1 $from [expr {$across - 0.145}] $to [expr {$across + 0.145}]
+            rect mcon [expr {$from + 0.06}] [expr {$across - 0.085}] [expr {$to - 0.06}] [expr {$across + 0.085}]
+        } else {
+            rect metal1 [expr {$across - 0.145}] $from [expr {$across + 0.145}] $to
+            rect mcon [expr {$across - 0.085}] [expr {$from + 0.06}] [expr {$across + 0.085}] [expr {$to - 0.06}]
+        }
+    }
+}
+
 proc pin {name index layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -108,7 +144,7 @@ set columns   16
 set rows      4
 set array_w   [expr {($columns - 1)*$pitch_x + $unit_w}]
 set array_h   [expr {($rows - 1)*$pitch_y + $unit_h}]
-set track_w   0.6
+set track_w   0.8
 set stub_w    0.5
 
 proc column_x {column} {
@@ -141,19 +177,34 @@ set tracks(T0) [expr {$array_y - 7.6}]
 # RS unit array
 # ============================================================================
 
-# Sixteen columns of four units. Columns 0 and 15 are dummies. Each active
+# Sixteen columns of four units. Columns 0 and 15 are dummies. Each whole
 # column holds one segment, its units in series through jumpers, and the
-# columns of a segment sit symmetrically about the array centre. Column 8
-# is shared by the last unit of R0, R1 and the single unit of T0 to VSS.
-set segments {- R0 R4 R0 R3 R4 R0 R2 M R0 R4 R3 R0 R4 R0 -}
+# columns of a segment sit symmetrically about the array centre. Columns 7
+# and 8 share their eight units, top row first, so that R2, R1 and R00 each
+# have their centroid at the array centre or next to it. R0 takes the last
+# unit of column 8 into column 9's run.
+set segments {- R0 R4 R0 R3 R4 R0 M M R0 R4 R3 R0 R4 R0 -}
+array set shared {
+    7 {R2 R1 R00 R2}
+    8 {R2 R0  R1 R2}
+}
+
+proc segment_at {column row} {
+    global segments shared
+    set segment [lindex $segments $column]
+    if {$segment eq "M"} {
+        return [lindex $shared($column) $row]
+    }
+    return $segment
+}
 
 for {set column 0} {$column < $columns} {incr column} {
     for {set row 0} {$row < $rows} {incr row} {
-        set segment [lindex $segments $column]
+        set segment [segment_at $column $row]
         if {$segment eq "-"} {
             set name RD_${column}_$row
         } else {
-            set name RS_${column}_$row
+            set name ${segment}_${column}_$row
         }
         place res_high_po_5p73 $name [column_x $column] [row_y $row] l 2.15 guard 0
     }
@@ -169,6 +220,14 @@ proc bottom_pad {row} {
     return [list [expr {$y + 0.06}] [expr {$y + 2.105}]]
 }
 
+proc top_middle {row} {
+    return [expr {[tcl::mathop::+ {*}[top_pad $row]]/2}]
+}
+
+proc bottom_middle {row} {
+    return [expr {[tcl::mathop::+ {*}[bottom_pad $row]]/2}]
+}
+
 # Jumpers join the facing heads of two rows across the full unit width.
 proc jumper {column row} {
     set x [column_x $column]
@@ -176,9 +235,22 @@ proc jumper {column row} {
                 [expr {$x + 5.71}] [lindex [bottom_pad $row] 1]
 }
 
+# Bridges join two heads at the same height across the gap between columns.
+proc bridge {column y} {
+    set x [column_x $column]
+    rect metal1 [expr {$x + 5.4}] [expr {$y - 0.5}] [expr {$x + 6.5}] [expr {$y + 0.5}]
+}
+
+# Column, rows whose lower head is left apart from the head below
+array set apart {
+    7 {1 2}
+    8 {0 1 2}
+    9 {0}
+}
+
 for {set column 1} {$column < $columns - 1} {incr column} {
     foreach row {0 1 2} {
-        if {[lindex $segments $column] eq "M" && $row == 0} {
+        if {[info exists apart($column)] && $row in $apart($column)} {
             continue
         }
         jumper $column $row
@@ -205,7 +277,7 @@ proc top_stub {column track {offset 0}} {
     global tracks stub_w
     set x [expr {[column_centre $column] + $offset}]
     wire metal1 $x [expr {[lindex [top_pad 0] 1] - 1.0}] $x $tracks($track) $stub_w
-    via1 $x $tracks($track)
+    via1 $x $tracks($track) 0.44 2
     return $x
 }
 
@@ -213,7 +285,7 @@ proc bottom_stub {column track} {
     global tracks stub_w
     set x [column_centre $column]
     wire metal1 $x [expr {[lindex [bottom_pad 3] 0] + 1.0}] $x $tracks($track) $stub_w
-    via1 $x $tracks($track)
+    via1 $x $tracks($track) 0.44 2
     return $x
 }
 
@@ -227,6 +299,7 @@ foreach {name first second} {
     A  1  3
     B  2  5
     C  4 11
+    A  6  9
     B 10 13
     A 12 14
 } {
@@ -243,39 +316,54 @@ foreach {name first second} {
 }
 
 # ============================================================================
-# Shared column
+# Shared columns
 # ============================================================================
 
-# Column 8 from the top: last unit of R0, the two units of R1, and the unit
-# from T0 to VSS. T1 and T0 sit on inner heads, so they leave the array in
-# metal3, and so does the lower head of the R0 unit.
-set shared      8
-set shared_x    [column_x $shared]
-set t1_x        [expr {$shared_x + 1.25}]
-set inner_x     [expr {$shared_x + 4.05}]
-set pad_middle  [expr {([lindex [top_pad 1] 0] + [lindex [top_pad 1] 1])/2}]
-set r0_middle   [expr {([lindex [bottom_pad 0] 0] + [lindex [bottom_pad 0] 1])/2}]
-set t0_middle   [expr {([lindex [top_pad 3] 0] + [lindex [top_pad 3] 1])/2}]
+# R2 runs from T2 at the foot of column 7 through the bottom pair, up to the
+# top pair in metal3 over column 8, and ends on T1 at the jumper under (7,0).
+# R1 runs from that jumper through (7,1), crosses to (8,2) in metal2 and ends
+# on T0, which R00 at (7,2) shares. T1 and T0 leave the array in metal3.
+set left_x   [column_x 7]
+set right_x  [column_x 8]
+set t1_x     [expr {$left_x + 4.3}]
+set t0_x     [expr {$right_x + 1.2}]
+set r2_x     [column_centre 8]
 
-track A [top_stub 6 A] [top_stub $shared A -2.365]
-stack $inner_x $r0_middle
-wire metal3 $inner_x $r0_middle $inner_x $tracks(A) 0.5
-via2 $inner_x $tracks(A)
-track A $inner_x [top_stub 9 A]
+bridge 7 [expr {[lindex [top_pad 0] 0] + 1.0}]
+bridge 7 [expr {[top_middle 3] - 0.4}]
+bridge 7 [expr {[bottom_middle 2] + 0.4}]
 
-track B [top_stub 7 B] $t1_x
-stack $t1_x $pad_middle
-wire metal3 $t1_x $tracks(B) $t1_x $tracks(T1) 0.5
-via2 $t1_x $tracks(B)
-via2 $t1_x $tracks(T1)
+set r2_top    [bottom_middle 0]
+set r2_bottom [expr {[bottom_middle 3] + 0.5}]
+stack $r2_x $r2_top 2
+stack $r2_x $r2_bottom 2
+wire metal3 $r2_x $r2_top $r2_x $r2_bottom 0.5
 
-stack $inner_x $t0_middle
-wire metal3 $inner_x $t0_middle $inner_x $tracks(T0) 0.5
-via2 $inner_x $tracks(T0)
+set r1_left  [expr {$left_x + 5.2}]
+set r1_right [expr {$right_x + 0.8}]
+via1 $r1_left [bottom_middle 1] 0.44 2
+via1 $r1_right [top_middle 2] 0.44 2
+wire metal2 $r1_left [bottom_middle 1] $r1_right [bottom_middle 1] 0.4
+wire metal2 $r1_right [bottom_middle 1] $r1_right [top_middle 2] 0.4
 
-set x [column_centre $shared]
-wire metal1 $x [expr {[lindex [bottom_pad 3] 0] + 1.0}] $x [expr {$array_y - 0.565}] $stub_w
-mcon $x [expr {$array_y - 0.565}]
+set t1_y [expr {[lindex [bottom_pad 0] 0] - 0.3}]
+stack $t1_x $t1_y 2
+wire metal3 $t1_x $t1_y $t1_x $tracks(T1) 0.5
+via2 $t1_x $tracks(T1) 2
+
+stack $t0_x [bottom_middle 2] 2
+wire metal3 $t0_x [bottom_middle 2] $t0_x $tracks(T0) 0.5
+via2 $t0_x $tracks(T0) 2
+
+# The R0 unit at (8,1) sits between (9,0) and (9,1): its upper head is
+# bridged to (9,1), its lower head goes up in metal2 to (9,0).
+bridge 8 [top_middle 1]
+set r0_x  [expr {$right_x + 4.8}]
+set r0_to [expr {[column_x 9] + 1.0}]
+via1 $r0_x [bottom_middle 1] 0.44 2
+via1 $r0_to [bottom_middle 0] 0.44 2
+wire metal2 $r0_x [bottom_middle 1] $r0_x [bottom_middle 0] 0.4
+wire metal2 $r0_x [bottom_middle 0] $r0_to [bottom_middle 0] 0.4
 
 # ============================================================================
 # Device band
@@ -423,21 +511,27 @@ for {set index 0} {$index < 5} {incr index} {
     rect metal1 [expr {$x - 0.60}] [expr {$band_y + 10.60}] [expr {$x + 5.81}] [expr {$band_y + 10.83}]
     rect metal1 [expr {$x - 0.60}] [expr {$band_y + 0.05}]  [expr {$x + 5.33}] [expr {$band_y + 0.28}]
     rect metal1 [expr {$x - 0.60}] $block_low [expr {$x - 0.30}] [expr {$band_y + 10.83}]
-    strap_strips [expr {$x + 0.145}] 0.48 12 $high_strap $low_strap
+    strap_strips [expr {$x + 0.145}] 0.48 12 $high_strap $low_strap 2
 }
 
 # Each switch has its upper node on the even strips and its lower node on
 # the odd ones, and the gap between two switches carries their shared node.
-wire metal2 [expr {$switch_x - 0.3}] $high_strap [expr {$switch_x + 5.905}] $high_strap 0.5
+# The straps are 0.8 um tall to hold the two-cut vias, and keep the ends of
+# 0.5 um wires.
+proc strap {x1 x2 y} {
+    rect metal2 [expr {$x1 - 0.25}] [expr {$y - 0.4}] [expr {$x2 + 0.25}] [expr {$y + 0.4}]
+}
+
+strap [expr {$switch_x - 0.3}] [expr {$switch_x + 5.905}] $high_strap
 for {set index 0} {$index < 4} {incr index} {
     set x   [expr {$switch_x + $index*$switch_pitch}]
     set gap [expr {$x + 6.55}]
-    wire metal2 [expr {$x + 0.625}] $low_strap $gap $low_strap 0.5
+    strap [expr {$x + 0.625}] $gap $low_strap
     wire metal2 $gap $low_strap $gap $high_strap 0.44
-    wire metal2 $gap $high_strap [expr {$x + $switch_pitch + 5.905}] $high_strap 0.5
+    strap $gap [expr {$x + $switch_pitch + 5.905}] $high_strap
 }
 set x [expr {$switch_x + 4*$switch_pitch}]
-wire metal2 [expr {$x + 0.625}] $low_strap $band_right $low_strap 0.5
+strap [expr {$x + 0.625}] $band_right $low_strap
 via1 $band_right $low_strap
 mcon $band_right $low_strap
 
@@ -447,9 +541,9 @@ mcon $band_right $low_strap
 
 # S leaves column 1 in metal3 for the MN2 sources.
 set x [bottom_stub 1 D]
-via2 $x $tracks(D)
+via2 $x $tracks(D) 2
 wire metal3 $x $tracks(D) $x $s_strap 0.5
-via2 $x $s_strap
+via2 $x $s_strap 2
 
 # Each node track meets its segment ends and drops to its switch node.
 set drops(T4) [expr {$switch_x - 0.3}]
@@ -473,7 +567,7 @@ foreach {node columns} {
         lappend ends $t1_x
     }
     if {$node eq "T0"} {
-        lappend ends $inner_x
+        lappend ends $t0_x
     }
     track $node [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
     if {$node eq "T4"} {
@@ -481,24 +575,99 @@ foreach {node columns} {
     } else {
         set drop_y [expr {($low_strap + $high_strap)/2}]
     }
-    via2 $drops($node) $tracks($node)
+    via2 $drops($node) $tracks($node) 2
     wire metal3 $drops($node) $tracks($node) $drops($node) $drop_y 0.5
-    via2 $drops($node) $drop_y
+    via2 $drops($node) $drop_y 2
 }
 
 # ============================================================================
-# VSS between the two rings
+# Returns to VSS
 # ============================================================================
 
+# The foot of R00 at (7,2) is the return head. A metal2 rise over column 7
+# takes it down to one trunk along the foot of the array, which runs left
+# to the VSS pin and right to the riser from S0. MN1 joins the trunk by a
+# metal3 riser from its source strip. The tap rings carry no current.
+set trunk_low   [expr {$array_y - 0.95}]
+set trunk_high  [expr {$array_y + 0.7}]
+set trunk_right [expr {$band_right + 0.4}]
+set trunk_join  [expr {$array_y - 0.2}]
+set pin_low     [expr {$band_top + 0.8}]
+rect metal2 0.3 $trunk_low $trunk_right $trunk_high
+rect metal2 0.3 $pin_low 2.3 $trunk_high
+
+set rise_left  [expr {$left_x + 0.3}]
+set rise_right [expr {$left_x + 2.3}]
+rect metal2 $rise_left $trunk_high $rise_right [expr {[lindex [top_pad 2] 1] - 0.2}]
+via1 [expr {($rise_left + $rise_right)/2}] [top_middle 2] 0.44 4
+
+set x [expr {[mn_left 5] + 2.435}]
+via2 $x $vss_strap 2
+wire metal3 $x $vss_strap $x $trunk_join 0.5
+via2 $x $trunk_join 2
+
+via2 $band_right $low_strap 2
+wire metal3 $band_right $low_strap $band_right $trunk_join 0.5
+via2 $band_right $trunk_join 2
+
+# ============================================================================
+# Tap ring straps
+# ============================================================================
+
+# Band ring, walls and lid. The switch walls stay in local interconnect,
+# because the trim gate straps run beside them, and the top side is broken
+# at the gate vias of NG and NC.
+set trim_straps {}
+for {set index 0} {$index < 5} {incr index} {
+    lappend trim_straps [expr {$switch_x + $index*$switch_pitch - 0.45}] 0.15
+}
+set band_left [expr {$mn_x - 0.425}]
+strap_line $band_left $band_low $band_right $band_low $trim_straps
+strap_line $band_left $band_top $band_right $band_top \
+    [list [expr {[mn_left 9] + 2.0}] 0.22 [expr {$mnc_x + 0.8}] 0.22]
+strap_line $band_left $band_low $band_left $band_top
+strap_line $band_right $band_low $band_right $band_top
+foreach x [list [expr {[mn_left 10] + 2.58 + 0.425}] [expr {$rn_x + 3*$rn_pitch + 0.69 + 0.565}]] {
+    strap_line $x $band_low $x $band_top
+}
+set wall_x [expr {$mnc_x + 13.19 + 0.425}]
+strap_line $wall_x [expr {$band_y + 11.1}] $wall_x $band_top
+strap_line $wall_x [expr {$band_y + 11.225}] $band_right [expr {$band_y + 11.225}]
+
+# Array ring, broken where the column stubs leave it
+set ring_left   [expr {$array_x - 0.565}]
+set ring_right  [expr {$array_x + $array_w + 0.565}]
+set ring_bottom [expr {$array_y - 0.565}]
+set ring_top    [expr {$array_y + $array_h + 0.565}]
+set over  {}
+set under {}
+foreach column {1 2 3 4 5 6 9 10 11 12 13 14} {
+    lappend over [column_centre $column] 0.25
+}
+foreach column {1 2 3 4 5 6 7 9 10 11 12 13 14} {
+    lappend under [column_centre $column] 0.25
+}
+strap_line $ring_left $ring_top $ring_right $ring_top $over
+strap_line $ring_left $ring_bottom $ring_right $ring_bottom $under
+strap_line $ring_left $ring_bottom $ring_left $ring_top
+strap_line $ring_right $ring_bottom $ring_right $ring_top
+for {set column 0} {$column < [llength $segments] - 1} {incr column} {
+    via1 [expr {[column_x $column] + 5.97}] $ring_bottom
+}
+
+# Link between the rings, tied to the trunk
 rect metal1 0.3 [expr {$band_top - 1.0}] 0.72 [expr {$array_y + 0.3}]
-mcon [expr {$mn_x - 0.425}] [expr {$band_top - 0.8}]
-mcon [expr {$array_x - 0.565}] [expr {$array_y - 0.2}]
+mcon $band_left [expr {$band_top - 0.8}]
+mcon $ring_left [expr {$array_y - 0.2}]
+foreach y [list [expr {$pin_low + 0.5}] [expr {$pin_low + 2.5}] [expr {$pin_low + 4.5}]] {
+    via1 0.51 $y
+}
 
 # ============================================================================
 # Pins and probe labels
 # ============================================================================
 
-pin VSS 1 metal1 0.3 [expr {$band_top + 1.0}] 0.72 [expr {$band_top + 2.0}]
+pin VSS 1 metal2 0.3 $pin_low 2.3 [expr {$pin_low + 1.0}]
 pin NG  2 metal2 [expr {$ng_x - 0.2}] [expr {$gate_mid - 0.2}] [expr {$ng_x + 0.2}] [expr {$gate_mid + 0.2}]
 pin NC  3 metal2 [expr {$nc_x - 0.2}] [expr {$gate_mid - 0.2}] [expr {$nc_x + 0.2}] [expr {$gate_mid + 0.2}]
 pin PC  4 metal2 [expr {$mnc_x + 6.0}] [expr {$pc_strap - 0.25}] [expr {$mnc_x + 7.0}] [expr {$pc_strap + 0.25}]

@@ -13,7 +13,7 @@
 
 xstartup VDDSU VSSSU EN PG NG shim_startup
 xcore    VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 shim_core
-xcascode VDD VSS PG PC NC shim_cascode
+xcascode VDD VSS PG PC NC PD shim_cascode
 xoutbank VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4 shim_outbank
 
 * wire loads between blocks, estimated

@@ -13,6 +13,7 @@ C {devices/iopin.sym} -40 360 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/iopin.sym} 380 -250 0 0 {name=p3 lab=PG sim_pinnumber=3}
 C {devices/iopin.sym} 680 250 0 0 {name=p4 lab=PC sim_pinnumber=4}
 C {devices/iopin.sym} 680 0 0 0 {name=p5 lab=NC sim_pinnumber=5}
+C {devices/iopin.sym} -40 -140 0 1 {name=p6 lab=PD sim_pinnumber=6}
 N -40 -300 620 -300 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 1 {name=MPA
 W=360
@@ -80,11 +81,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 180 -170 180 -110 {lab=A}
-C {devices/lab_wire.sym} 180 -150 0 1 {name=l1 sig_type=std_logic lab=A}
-N 180 -80 90 -80 {lab=A}
-N 90 -80 90 -140 {lab=A}
-N 90 -140 180 -140 {lab=A}
+N 180 -170 180 -110 {lab=PD}
+C {devices/lab_wire.sym} 180 -150 0 1 {name=l1 sig_type=std_logic lab=PD}
+N 180 -80 90 -80 {lab=PD}
+N 90 -80 90 -140 {lab=PD}
+N 90 -140 180 -140 {lab=PD}
+N -40 -140 90 -140 {lab=PD}
 N 520 -170 520 -110 {lab=B}
 C {devices/lab_wire.sym} 520 -150 0 0 {name=l2 sig_type=std_logic lab=B}
 N 520 -80 610 -80 {lab=B}
