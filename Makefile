@@ -130,6 +130,15 @@ $(OSDI): model/shim_bias.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# The model is fitted at every corner and then held against the transistors
+# where its fit does not reach: below 1.62 V, 0.15 V and 0.05 V below the
+# rail, from 0 V of supply and through trim code changes. These runs are
+# recorded, not part of CI, and write build/model_checks/checks.txt.
+.PHONY: model-checks
+model-checks: netlist layout
+	signoff sim signoff/shim_bias.toml model -j 2 --samples 0 --out build/model_checks/fit
+	tclsh scripts/grid.tcl --checks build/model_checks/fit/spec/model build/model_checks
+
 # ============================================================================
 # Datasheet plots
 # ============================================================================

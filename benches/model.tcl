@@ -11,13 +11,35 @@ source [file join $root scripts model.tcl]
 # Bench settings
 # ============================================================================
 
+# Output pins of the top level after TRIM0, in order, each with its
+# ammeter, its gain and knee keys on the model card, and the headroom at
+# which it sits in the fit's code windows ({} for a load). A knee key of {}
+# is the plain outputs' shared knee.
+set outputs {
+    {IOUT1  vm1  gain1  {}  0.05}
+    {IOUT2  vm2  gain2  {}  0.15}
+    {IOUT3  vm3  gain3  {}  {}}
+    {IOUT4  vm4  gain4  {}  {}}
+}
+
+# output pins of the model, in its order
+set model_pins {IOUT1 IOUT2 IOUT3 IOUT4 IRC1 IRC2}
+
 set fit_temps     {-40 27 105}
 set fit_codes     {0 31}
 set line_code     16
 set line_supplies {1.62 1.8 1.98}
-set knee_headroom 0.1
 set compliance_low      0.2
 set compliance_headroom 0.6
+
+# Supplies of the floor windows for codes 0 and 31 at each fit temperature,
+# each pair on the ramp of the floor at every corner.
+set floor_supplies {
+    -40 {0 {1.3 1.2}   31 {1.45 1.3}}
+    27  {0 {1.2 1.1}   31 {1.4 1.2}}
+    105 {0 {1.15 1.05} 31 {1.35 1.15}}
+}
+
 set compare_codes {4 7 8 10 15 16 21 27}
 set compare_vdds  {1.62 1.71 1.8 1.89 1.98}
 set ramp_end      6e-6
@@ -25,6 +47,7 @@ set first_window  30e-6
 set code_window   10e-6
 set step_window   6e-6
 set knee_window   16e-6
+set floor_window  10e-6
 set average       2e-6
 set edge          100e-9
 set step          20n
@@ -55,17 +78,18 @@ proc fail_figure {reason} {
     exit 0
 }
 
-# A window holds one code, supply and output 1 voltage, and may give its own
-# length. Each bit pin and the supply step at the window's start with short
-# edges, and output 1 follows the supply ramp to its first level.
-proc stimulus {windows} {
+# A window holds one code, a supply and the voltages of the outputs that sit
+# on sources (a dict of pin and voltage, VDD/2 for a pin not named), and may
+# give its own length. Each bit pin, the supply and the output sources step
+# at the window's start with short edges, after a ramp to the first levels.
+proc stimulus {windows pins} {
     global ramp_end first_window code_window step_window edge
     set starts {}
     set ends   {}
     set time   $ramp_end
     set last   {}
     foreach window $windows {
-        lassign $window label code vdd vout length
+        lassign $window label code vdd volts length
         if {$length eq ""} {
             if {[llength $starts] == 0} {
                 set length $first_window
@@ -81,16 +105,28 @@ proc stimulus {windows} {
         set last $window
     }
 
-    set supply [list 0 0 1e-6 0 $ramp_end [lindex $windows 0 2]]
-    set output [list 0 0 1e-6 0 $ramp_end [lindex $windows 0 3]]
+    set level {{window pin} {
+        lassign $window label code vdd volts
+        if {[dict exists $volts $pin]} {
+            return [dict get $volts $pin]
+        }
+        expr {$vdd / 2}
+    }}
+    set first [lindex $windows 0]
+    set supply [list 0 0 1e-6 0 $ramp_end [lindex $first 2]]
+    foreach pin $pins {
+        set output($pin) [list 0 0 1e-6 0 $ramp_end [apply $level $first $pin]]
+    }
     for {set bit 0} {$bit < 5} {incr bit} {
-        set bits($bit) [list 0 [expr {([lindex $windows 0 1] >> $bit) & 1}]]
+        set bits($bit) [list 0 [expr {([lindex $first 1] >> $bit) & 1}]]
     }
     foreach window [lrange $windows 1 end] start [lrange $starts 1 end] previous [lrange $windows 0 end-1] {
-        lassign $window label code vdd vout
+        set code [lindex $window 1]
         set rise [expr {$start + $edge}]
-        lappend supply $start [lindex $previous 2] $rise $vdd
-        lappend output $start [lindex $previous 3] $rise $vout
+        lappend supply $start [lindex $previous 2] $rise [lindex $window 2]
+        foreach pin $pins {
+            lappend output($pin) $start [apply $level $previous $pin] $rise [apply $level $window $pin]
+        }
         for {set bit 0} {$bit < 5} {incr bit} {
             lappend bits($bit) $start [expr {([lindex $previous 1] >> $bit) & 1}] \
                 $rise [expr {($code >> $bit) & 1}]
@@ -98,14 +134,54 @@ proc stimulus {windows} {
     }
 
     set pwl {{points} {join [lmap value $points {seconds $value}] " "}}
-    set lines [list "vsup vramp 0 pwl([apply $pwl $supply])" \
-                    "vout1 vset1 0 pwl([apply $pwl $output])"]
+    set lines [list "vsup vramp 0 pwl([apply $pwl $supply])"]
+    foreach pin $pins {
+        lappend lines "vset_[string tolower $pin] set_[string tolower $pin] 0 pwl([apply $pwl $output($pin)])"
+    }
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend lines "vbit$bit bit$bit 0 pwl([apply $pwl $bits($bit)])"
         lappend lines "btrim$bit tbus$bit 0 v = v(vramp) * v(bit$bit)"
         lappend lines "rtrim$bit tbus$bit trim$bit 1k"
     }
     return [list [join $lines \n] $ends]
+}
+
+# Ammeter and load or source of each listed output, and the pins left idle
+# on loads. A pin in sourced goes to its source, every other one to a load.
+proc output_lines {rows sourced {idle {}}} {
+    set lines {}
+    foreach row $rows {
+        lassign $row pin meter
+        set node [string tolower $pin]
+        if {$pin in $sourced} {
+            lappend lines "$meter $node set_$node 0"
+        } else {
+            lappend lines "$meter $node load_$node 0" "xload_$node load_$node 0 shim_load"
+        }
+    }
+    foreach pin $idle {
+        set node [string tolower $pin]
+        lappend lines "xload_$node $node 0 shim_load"
+    }
+    join $lines \n
+}
+
+# Headroom and ratio to its flat current of each output of one knee key in
+# a code window, with the flat current carried to the output's own voltage
+# by the output slope
+proc knee_points {outputs pins gains row flat lambda knee_key} {
+    set points {}
+    foreach output $outputs {
+        lassign $output pin meter gain_key key headroom
+        if {$headroom eq "" || $key ne $knee_key} {
+            continue
+        }
+        set value [lindex $row [lsearch -exact $pins $pin]]
+        set reference [expr {[dict get $gains $pin] * $flat
+            * exp($lambda * ($headroom - $shim::model::vdd_nom / 2))}]
+        lappend points [list $headroom [expr {$value / $reference}]]
+    }
+    return $points
 }
 
 # Late and early averages of every output and of the supply in each window
@@ -221,52 +297,112 @@ try {
     # Fit runs at three temperatures
     # ========================================================================
 
-    # Output 1 sits on a voltage source at VDD/2 and goes near the rail in
-    # the last window, and outputs 2 to 4 drive their loads.
-    set fit_outputs [join [list \
-        "vm1 out1 vset1 0" \
-        "vm2 out2 load2 0" "vm3 out3 load3 0" "vm4 out4 load4 0" \
-        "xload2 load2 0 shim_load" "xload3 load3 0 shim_load" "xload4 load4 0 shim_load"] \n]
-    set dut "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias"
-    set meters {vm1 vm2 vm3 vm4 vsup}
+    set pins     [lmap row $outputs {lindex $row 0}]
+    set meters   [lmap row $outputs {lindex $row 1}]
+    set sourced  [lmap row $outputs {if {[lindex $row 4] eq ""} continue; lindex $row 0}]
+    set loaded   [lmap row $outputs {if {[lindex $row 4] ne ""} continue; lindex $row 0}]
+    if {[llength $sourced] == 0 || [llength $loaded] == 0} {
+        error "the fit needs at least one output in the knee and one on a load"
+    }
+    foreach pin $pins {
+        if {$pin ni $model_pins} {
+            error "output $pin is not a pin of the model"
+        }
+    }
+    set nodes [lmap pin $pins {string tolower $pin}]
+    set dut   "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 [join $nodes] shim_bias"
+    set vdd_nom $shim::model::vdd_nom
+    set probe [lindex $sourced 0]
 
-    set core_points [dict create]
+    # The code windows put each sourced output at its headroom below the
+    # rail, while the loaded outputs give the core current.
+    set knee_volts {}
+    foreach row $outputs {
+        lassign $row pin meter gain_key knee_key headroom
+        if {$headroom ne ""} {
+            dict set knee_volts $pin [expr {$vdd_nom - $headroom}]
+        }
+    }
+
     set started [clock milliseconds]
+    set measured [dict create]
     foreach fit_temp $fit_temps {
+        if {![dict exists $floor_supplies $fit_temp]} {
+            error "no floor supplies for $fit_temp C"
+        }
         set windows {}
         foreach code $fit_codes {
-            lappend windows [list code$code $code $shim::model::vdd_nom [expr {$shim::model::vdd_nom / 2}]]
+            set length [expr {[llength $windows] == 0 ? $first_window : $knee_window}]
+            lappend windows [list code$code $code $vdd_nom $knee_volts $length]
+            foreach vdd [dict get $floor_supplies $fit_temp $code] {
+                lappend windows [list floor${code}_$vdd $code $vdd {} $floor_window]
+            }
         }
         if {$fit_temp == $shim::model::tnom} {
             foreach vdd $line_supplies {
-                lappend windows [list line$vdd $line_code $vdd [expr {$vdd / 2}]]
+                lappend windows [list line$vdd $line_code $vdd {}]
             }
-            lappend windows [list low $line_code $shim::model::vdd_nom $compliance_low]
-            lappend windows [list high $line_code $shim::model::vdd_nom \
-                [expr {$shim::model::vdd_nom - $compliance_headroom}]]
-            lappend windows [list knee $line_code $shim::model::vdd_nom \
-                [expr {$shim::model::vdd_nom - $knee_headroom}] $knee_window]
+            lappend windows [list low $line_code $vdd_nom [list $probe $compliance_low]]
+            lappend windows [list high $line_code $vdd_nom \
+                [list $probe [expr {$vdd_nom - $compliance_headroom}]]]
         }
-        lassign [stimulus $windows] sources ends
-        lassign [window_measures $ends $meters] measures wanted
+        lassign [stimulus $windows $sourced] sources ends
+        lassign [window_measures $ends [list {*}$meters vsup]] measures wanted
         set name fit_[string map {- m} $fit_temp]
         set result [shim::ngspice::run $folder $name \
-            [deck "shim-bias model fit at $fit_temp C" $includes $sources $dut $fit_outputs \
-                 $meters [lindex $ends end] $measures $fit_temp] $wanted]
+            [deck "shim-bias model fit at $fit_temp C" $includes $sources $dut \
+                 [output_lines $outputs $sourced] [list {*}$meters vsup] [lindex $ends end] \
+                 $measures $fit_temp] $wanted]
         if {abs([analysis_temp [file join $folder $name.log]] - $fit_temp) > 1e-6} {
             error "fit run $name did not run at $fit_temp C"
         }
-        set rows [window_currents $result [llength $windows] $meters "fit at $fit_temp C"]
+        set rows [window_currents $result [llength $windows] [list {*}$meters vsup] "fit at $fit_temp C"]
 
-        # Rows hold output 1 to 4 and the supply current, which flows into vsup.
+        # Rows hold every output's current and then the supply current,
+        # which flows into vsup.
         foreach window $windows row $rows {
-            set label [lindex $window 0]
-            set mean  [expr {([lindex $row 0] + [lindex $row 1] + [lindex $row 2] + [lindex $row 3]) / 4}]
-            dict set measured $fit_temp $label [list {*}$row $mean]
+            dict set measured $fit_temp [lindex $window 0] $row
         }
+    }
+
+    # ========================================================================
+    # Gains, core and line
+    # ========================================================================
+
+    # Every output is flat in the nominal line window, so each gain is its
+    # output over their mean there.
+    set at_nominal [lindex $fit_temps [lsearch -exact -real $fit_temps $shim::model::tnom]]
+    if {$at_nominal eq ""} {
+        error "no fit temperature at $shim::model::tnom C"
+    }
+    set nominal [dict get $measured $at_nominal line$vdd_nom]
+    set mean    [expr {[tcl::mathop::+ {*}[lrange $nominal 0 end-1]] / [llength $pins]}]
+    set gains   [dict create]
+    foreach pin $pins value [lrange $nominal 0 end-1] {
+        dict set gains $pin [expr {$value / $mean}]
+    }
+
+    # Core current of a window, as the mean of each named output over its
+    # gain
+    set core_of {{row which} {
+        upvar 1 pins pins gains gains
+        set sum 0.0
+        foreach pin $pins value [lrange $row 0 end-1] {
+            if {$pin in $which} {
+                set sum [expr {$sum + $value / [dict get $gains $pin]}]
+            }
+        }
+        expr {$sum / [llength $which]}
+    }}
+
+    set core_points [dict create]
+    set flat [dict create]
+    foreach fit_temp $fit_temps {
         set points {}
         foreach code $fit_codes {
-            lappend points [list $code [lindex [dict get $measured $fit_temp code$code] 5]]
+            set current [apply $core_of [dict get $measured $fit_temp code$code] $loaded]
+            dict set flat $fit_temp $code $current
+            lappend points [list $code $current]
         }
         try {
             dict set core_points $fit_temp [shim::model::fit_core $points $fit_temp]
@@ -275,11 +411,6 @@ try {
         }
     }
 
-    # ========================================================================
-    # Parameters
-    # ========================================================================
-
-    set at_nominal [lindex $fit_temps [lsearch -exact -real $fit_temps $shim::model::tnom]]
     set unit_points {}
     set spec_points {}
     foreach fit_temp $fit_temps {
@@ -290,33 +421,152 @@ try {
     lassign [shim::model::temperature_law $unit_points] r_unit tc1_unit tc2_unit
     lassign [shim::model::temperature_law $spec_points] i_spec tc1_spec tc2_spec
 
-    set nominal [dict get $measured $at_nominal line$shim::model::vdd_nom]
-    set mean    [lindex $nominal 5]
-    set line    [shim::model::line_slope [lmap vdd $line_supplies {
-        list $vdd [lindex [dict get $measured $at_nominal line$vdd] 5]}]]
-    set lambda  [shim::model::output_slope \
-        $compliance_low [lindex [dict get $measured $at_nominal low] 0] \
-        [expr {$shim::model::vdd_nom - $compliance_headroom}] [lindex [dict get $measured $at_nominal high] 0] \
-        [expr {$shim::model::vdd_nom / 2}] [lindex $nominal 0]]
+    set line [shim::model::line_slope [lmap vdd $line_supplies {
+        list $vdd [apply $core_of [dict get $measured $at_nominal line$vdd] $pins]}]]
 
-    # The knee is read against the current that the output slope gives at
-    # the knee's own voltage.
-    set offset  [expr {$knee_headroom - $shim::model::vdd_nom / 2}]
-    set v_knee  [shim::model::knee_scale $knee_headroom \
-        [lindex [dict get $measured $at_nominal knee] 0] \
-        [expr {[lindex $nominal 0] * (1 + $lambda * $offset)}]]
-
-    set supply [expr {-[lindex $nominal 4]}]
     set parameters [dict create \
         r_unit $r_unit tc1_unit $tc1_unit tc2_unit $tc2_unit \
-        i_spec $i_spec tc1_spec $tc1_spec tc2_spec $tc2_spec \
-        line $line lambda $lambda v_knee $v_knee \
-        supply_ratio [expr {($supply - 4 * $mean) / $mean}]]
-    foreach k {1 2 3 4} {
-        dict set parameters gain$k [expr {[lindex $nominal [expr {$k - 1}]] / $mean}]
+        i_spec $i_spec tc1_spec $tc1_spec tc2_spec $tc2_spec line $line]
+    foreach row $outputs {
+        dict set parameters [lindex $row 2] [dict get $gains [lindex $row 0]]
     }
+
+    # ========================================================================
+    # Supply floor at each fit temperature
+    # ========================================================================
+
+    set floor_laws {v_floor {} r_floor {} v_ramp {} r_ramp {}}
+    foreach fit_temp $fit_temps {
+        set points {}
+        foreach code $fit_codes {
+            foreach vdd [dict get $floor_supplies $fit_temp $code] {
+                set current [apply $core_of [dict get $measured $fit_temp floor${code}_$vdd] $pins]
+                set reference [dict get $flat $fit_temp $code]
+                lappend points [list $code $reference $vdd \
+                    [shim::model::floor_fraction $vdd $current $reference $line]]
+            }
+        }
+        try {
+            set fitted [shim::model::floor_fit $points]
+        } trap {SHIM MODEL FIT} {message} {
+            fail_figure "supply floor at $fit_temp C: $message"
+        }
+        foreach key {v_floor r_floor v_ramp r_ramp} value $fitted {
+            dict lappend floor_laws $key [list $fit_temp $value]
+        }
+    }
+    dict for {key points} $floor_laws {
+        lassign [shim::model::temperature_law $points] value tc1 tc2
+        dict set parameters $key $value
+        dict set parameters tc1_$key $tc1
+        dict set parameters tc2_$key $tc2
+    }
+
+    # ========================================================================
+    # Output slope and knees
+    # ========================================================================
+
+    # Each knee key takes its points from the outputs that carry it, at
+    # codes 0 and 31, read against the flat current that the output slope
+    # gives at the point's own voltage. A key with two headrooms finds its
+    # own sharpness, and one with a single headroom takes the plain one.
+    set knee_keys {}
+    foreach row $outputs {
+        lassign $row pin meter gain_key knee_key headroom
+        if {$headroom ne "" && $knee_key ni $knee_keys} {
+            lappend knee_keys $knee_key
+        }
+    }
+    if {"" ni $knee_keys} {
+        error "no plain output sits in the knee"
+    }
+    set knee_keys [linsert [lsearch -all -inline -not -exact $knee_keys {}] 0 {}]
+
+    set fit_knees {{lambda} {
+        upvar 1 outputs outputs fit_temps fit_temps fit_codes fit_codes measured measured \
+            flat flat gains gains knee_keys knee_keys pins pins
+        set laws [dict create]
+        foreach fit_temp $fit_temps {
+            set sharp_plain {}
+            foreach knee_key $knee_keys {
+                set scales {}
+                set sharps {}
+                foreach code $fit_codes {
+                    set points [knee_points $outputs $pins $gains [dict get $measured $fit_temp code$code] \
+                        [dict get $flat $fit_temp $code] $lambda $knee_key]
+                    set headrooms [lsort -unique -real [lmap point $points {lindex $point 0}]]
+                    if {[llength $headrooms] >= 2} {
+                        lassign [shim::model::knee_fit $points] scale sharp
+                    } else {
+                        lassign [shim::model::knee_fit $points $sharp_plain] scale sharp
+                    }
+                    lappend scales $scale
+                    lappend sharps $sharp
+                }
+
+                # one sharpness at this temperature, and the scales again with it
+                set sharp [expr {sqrt([lindex $sharps 0] * [lindex $sharps 1])}]
+                if {$knee_key eq ""} {
+                    set sharp_plain $sharp
+                }
+                set scales {}
+                foreach code $fit_codes {
+                    set points [knee_points $outputs $pins $gains [dict get $measured $fit_temp code$code] \
+                        [dict get $flat $fit_temp $code] $lambda $knee_key]
+                    lappend scales [lindex [shim::model::knee_fit $points $sharp] 0]
+                }
+                lassign [shim::model::knee_power \
+                    [dict get $flat $fit_temp [lindex $fit_codes 0]] [lindex $scales 0] \
+                    [dict get $flat $fit_temp [lindex $fit_codes 1]] [lindex $scales 1]] v_knee knee_exp
+                dict lappend laws v_knee$knee_key [list $fit_temp $v_knee]
+                dict lappend laws knee_exp$knee_key [list $fit_temp $knee_exp]
+                dict lappend laws knee_sharp$knee_key [list $fit_temp $sharp]
+            }
+        }
+        set result [dict create]
+        dict for {key points} $laws {
+            lassign [shim::model::temperature_law $points] value tc1 tc2
+            dict set result $key $value
+            dict set result tc1_$key $tc1
+            dict set result tc2_$key $tc2
+        }
+        return $result
+    }}
+
+    # The output slope is read from the probe output at both ends of the
+    # compliance window, first as it stands and then with the knee's own
+    # small share at those headrooms taken out.
+    set probe_index [lsearch -exact $pins $probe]
+    set low_current  [lindex [dict get $measured $at_nominal low] $probe_index]
+    set high_current [lindex [dict get $measured $at_nominal high] $probe_index]
+    set mid_current  [lindex $nominal $probe_index]
+    set lambda [shim::model::output_slope $compliance_low $low_current \
+        [expr {$vdd_nom - $compliance_headroom}] $high_current [expr {$vdd_nom / 2}] $mid_current]
+    try {
+        set knees [apply $fit_knees $lambda]
+        set line_flat [apply $core_of $nominal $pins]
+        set scale [expr {[dict get $knees v_knee] * pow($line_flat / $shim::model::i_knee, [dict get $knees knee_exp])}]
+        set sharp [dict get $knees knee_sharp]
+        set share {{headroom} {
+            upvar 1 scale scale sharp sharp
+            shim::model::knee_value $headroom $scale $sharp
+        }}
+        set lambda [shim::model::output_slope \
+            $compliance_low [expr {$low_current / [apply $share [expr {$vdd_nom - $compliance_low}]]}] \
+            [expr {$vdd_nom - $compliance_headroom}] \
+            [expr {$high_current / [apply $share $compliance_headroom]}] \
+            [expr {$vdd_nom / 2}] [expr {$mid_current / [apply $share [expr {$vdd_nom / 2}]]}]]
+        set knees [apply $fit_knees $lambda]
+    } trap {SHIM MODEL FIT} {message} {
+        fail_figure "output knee: $message"
+    }
+    dict set parameters lambda $lambda
+    set parameters [dict merge $parameters $knees]
+
+    set supply [expr {-[lindex $nominal end]}]
+    dict set parameters supply_ratio [expr {($supply - [llength $pins] * $mean) / $mean}]
     if {[dict get $parameters supply_ratio] < 0} {
-        error "supply current [format %.4g $supply] A is less than the four outputs"
+        error "supply current [format %.4g $supply] A is less than the outputs'"
     }
     set card [shim::model::card shim_bias_$corner $parameters]
     write_text [file join $folder shim_bias_$corner.lib] [join [list \
@@ -329,32 +579,32 @@ try {
     set windows {}
     foreach code $compare_codes {
         foreach vdd $compare_vdds {
-            lappend windows [list [format "code %d, %.2f V" $code $vdd] $code $vdd [expr {$vdd / 2}]]
+            lappend windows [list [format "code %d, %.2f V" $code $vdd] $code $vdd {}]
         }
     }
-    lassign [stimulus $windows] sources ends
-    set compare_meters {vm1 vm2 vm3 vm4}
-    lassign [window_measures $ends $compare_meters] measures wanted
-    set outputs ".include [file join $root benches outputs.spice]"
+    lassign [stimulus $windows {}] sources ends
+    lassign [window_measures $ends $meters] measures wanted
 
     set result [shim::ngspice::run $folder compare \
-        [deck "shim-bias transistors over the supply sweep" $includes $sources $dut $outputs \
-             $compare_meters [lindex $ends end] $measures] $wanted]
+        [deck "shim-bias transistors over the supply sweep" $includes $sources $dut \
+             [output_lines $outputs {}] $meters [lindex $ends end] $measures] $wanted]
     if {abs([analysis_temp [file join $folder compare.log]] - $temp) > 1e-6} {
         error "transistor comparison did not run at the corner's $temp C"
     }
-    set transistors [window_currents $result [llength $windows] $compare_meters "transistors"]
+    set transistors [window_currents $result [llength $windows] $meters "transistors"]
 
+    # The model's pins that the top level does not have yet sit on loads.
     set model_includes [join [list ".include $header" ".include $load" \
         ".include [file join $folder shim_bias_$corner.lib]"] \n]
-    set model_dut "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias_$corner"
+    set idle      [lmap pin $model_pins {if {$pin in $pins} continue; set pin}]
+    set model_dut "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 [string tolower [join $model_pins]] shim_bias_$corner"
     set result [shim::ngspice::run $folder model \
-        [deck "shim-bias model over the supply sweep" $model_includes $sources $model_dut $outputs \
-             $compare_meters [lindex $ends end] "pre_osdi $osdi\n$measures"] $wanted]
+        [deck "shim-bias model over the supply sweep" $model_includes $sources $model_dut \
+             [output_lines $outputs {} $idle] $meters [lindex $ends end] "pre_osdi $osdi\n$measures"] $wanted]
     if {abs([analysis_temp [file join $folder model.log]] - $temp) > 1e-6} {
         error "model comparison did not run at the corner's $temp C"
     }
-    set models [window_currents $result [llength $windows] $compare_meters "model"]
+    set models [window_currents $result [llength $windows] $meters "model"]
     puts stderr [format "model: %.1f s for all runs" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
     # ========================================================================
@@ -364,13 +614,13 @@ try {
     set rows  {}
     set table {}
     foreach window $windows transistor $transistors model $models {
-        foreach k {1 2 3 4} value $transistor fitted $model {
-            lappend rows [list "[lindex $window 0], output $k" $fitted $value]
+        foreach pin $pins value $transistor fitted $model {
+            lappend rows [list "[lindex $window 0], $pin" $fitted $value]
         }
         lappend table [format "%-16s %12.6g %12.6g" [lindex $window 0] [lindex $transistor 0] [lindex $model 0]]
     }
     write_text [file join $folder comparison.txt] [join [list \
-        "# output 1 at corner $corner, $temp C: window, transistors (A), model (A)" {*}$table] \n]
+        "# [lindex $pins 0] at corner $corner, $temp C: window, transistors (A), model (A)" {*}$table] \n]
 
     lassign [shim::model::worst $rows] error_pct where
     puts stderr "model: worst at $where"

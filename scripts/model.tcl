@@ -18,8 +18,24 @@ namespace eval shim::model {
     variable fit_steps    100
     variable number       {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
+    # shape of the supply floor and of the output knee, as in the model
+    variable floor_tail   6.0
+    variable floor_corner 11.0
+    variable i_knee       10e-6
+    variable ramp_lowest  0.02
+    variable ramp_highest 0.985
+    variable knee_highest 0.999
+
+    # card keys that every fitted card holds
+    variable required_keys {r_unit tc1_unit tc2_unit i_spec tc1_spec tc2_spec line lambda
+        supply_ratio v_floor tc1_v_floor tc2_v_floor r_floor tc1_r_floor tc2_r_floor
+        v_ramp tc1_v_ramp tc2_v_ramp r_ramp tc1_r_ramp tc2_r_ramp
+        v_knee tc1_v_knee tc2_v_knee knee_exp tc1_knee_exp tc2_knee_exp
+        knee_sharp tc1_knee_sharp tc2_knee_sharp gain1 gain2 gain3 gain4}
+
     namespace export unit_count core_current fit_core temperature_law \
-        line_slope output_slope knee_scale worst card read_card
+        line_slope output_slope worst card read_card floor_fraction ramp_position \
+        floor_value floor_fit knee_position knee_value knee_fit knee_power
 }
 
 # ============================================================================
@@ -293,20 +309,226 @@ proc shim::model::output_slope {low_vout low high_vout high middle_vout middle} 
     return [expr {($low - $high) / ($middle * ($high_vout - $low_vout))}]
 }
 
-# Headroom scale of the output knee, I = I_flat tanh(headroom / scale), from
-# one current near the rail and the flat current.
-proc shim::model::knee_scale {headroom near flat} {
-    set headroom [real $headroom headroom]
-    set near     [current $near "current near the rail"]
-    set flat     [current $flat "flat current"]
-    if {$headroom <= 0} {
-        error "headroom $headroom V is not positive"
+# ============================================================================
+# Supply floor
+# ============================================================================
+
+# Output at one supply over its flat value, which is the current at vdd_nom
+# carried along the line slope as exp(line (V - vdd_nom)).
+proc shim::model::floor_fraction {supply current flat line} {
+    variable vdd_nom
+    set supply  [real $supply supply]
+    set current [current $current "current at $supply V"]
+    set flat    [current $flat "flat current"]
+    set line    [real $line "line slope"]
+    return [expr {$current / ($flat * exp($line * ($supply - $vdd_nom)))}]
+}
+
+# Fraction of full current that the model's floor leaves at a supply, for
+# a core current and the four floor parameters at one temperature
+proc shim::model::floor_value {supply current v_floor r_floor v_ramp r_ramp} {
+    variable floor_tail
+    variable floor_corner
+    set start [expr {$v_floor + $r_floor * $current}]
+    set span  [expr {$v_ramp + $r_ramp * $current}]
+    if {$span <= 0} {
+        error "floor span $span V is not positive"
     }
-    set ratio [expr {$near / $flat}]
-    if {$ratio >= 1 - 1e-6} {
-        error "no knee at $headroom V of headroom, the current is [format %.4f $ratio] of its flat value"
+    set x [expr {$floor_tail * ($supply - $start) / $span}]
+    set ramp [expr {(max($x, 0) + log(1 + exp(-abs($x)))) / $floor_tail + 1e-12}]
+    return [expr {pow(1 + pow($ramp, -$floor_corner), -1.0 / $floor_corner)}]
+}
+
+# Position x on the floor ramp at which the model gives the fraction f of
+# full current. The model's fraction is smin(1, r), r = ln(1 + exp(k x)) / k,
+# with smin(1, r) = (1 + r^-m)^(-1/m), and both steps invert in closed form.
+# A fraction near 1 sits on the flat top, where x is lost in the rounding,
+# so it is refused as a fit.
+proc shim::model::ramp_position {fraction} {
+    variable floor_tail
+    variable floor_corner
+    variable ramp_lowest
+    variable ramp_highest
+    set fraction [real $fraction "floor fraction"]
+    if {$fraction < $ramp_lowest || $fraction > $ramp_highest} {
+        return -code error -errorcode {SHIM MODEL FIT} [format \
+            "floor fraction %.4f is off the ramp (%.3f to %.3f), so the window's supply does not place it" \
+            $fraction $ramp_lowest $ramp_highest]
     }
-    return [expr {$headroom / (0.5 * log((1 + $ratio) / (1 - $ratio)))}]
+    set ramp [expr {pow(pow($fraction, -$floor_corner) - 1, -1.0 / $floor_corner)}]
+    return [expr {$ramp + log(1 - exp(-$floor_tail * $ramp)) / $floor_tail}]
+}
+
+# The ramp starts at v_floor + r_floor I and spans v_ramp + r_ramp I. Each
+# of two codes gives its own start and span from two supplies, and the two
+# codes give the four parameters. Points are code, flat current, supply and
+# fraction; the codes stand for their currents only.
+proc shim::model::floor_fit {points} {
+    set by_code [dict create]
+    set index 0
+    foreach point $points {
+        incr index
+        if {[llength $point] != 4} {
+            error "floor point $index: expected code, flat current, supply and fraction, got '$point'"
+        }
+        lassign $point value flat supply fraction
+        set value  [code $value]
+        set flat   [current $flat "floor point $index flat current"]
+        set supply [real $supply "floor point $index supply"]
+        dict lappend by_code $value [list $flat $supply [ramp_position $fraction]]
+    }
+    if {[dict size $by_code] != 2} {
+        error "the floor fit needs two codes, got [dict size $by_code]"
+    }
+
+    set lines {}
+    dict for {value rows} $by_code {
+        if {[llength $rows] != 2} {
+            error "the floor fit needs two supplies at code $value, got [llength $rows]"
+        }
+        lassign $rows first second
+        lassign $first  flat supply1 x1
+        lassign $second flat2 supply2 x2
+        if {$flat != $flat2} {
+            error "code $value has two flat currents, $flat A and $flat2 A"
+        }
+        if {$supply1 == $supply2} {
+            error "code $value has both floor points at $supply1 V"
+        }
+        set span [expr {($supply2 - $supply1) / ($x2 - $x1)}]
+        if {$span <= 0} {
+            return -code error -errorcode {SHIM MODEL FIT} \
+                "at code $value the current does not rise with supply between $supply1 V and $supply2 V"
+        }
+        lappend lines [list $flat [expr {$supply1 - $x1 * $span}] $span]
+    }
+    lassign $lines low high
+    lassign $low  current_a start_a span_a
+    lassign $high current_b start_b span_b
+    if {$current_a == $current_b} {
+        error "the two codes of the floor fit carry the same current"
+    }
+    set r_floor [expr {($start_b - $start_a) / ($current_b - $current_a)}]
+    set r_ramp  [expr {($span_b - $span_a) / ($current_b - $current_a)}]
+    return [list [expr {$start_a - $r_floor * $current_a}] $r_floor \
+                 [expr {$span_a - $r_ramp * $current_a}] $r_ramp]
+}
+
+# ============================================================================
+# Output knee
+# ============================================================================
+
+# The knee gives x / (1 + x^n)^(1/n) of the flat current at x = headroom /
+# scale, so a ratio r below 1 sits at x = r / (1 - r^n)^(1/n).
+proc shim::model::knee_position {ratio sharp} {
+    variable knee_highest
+    set ratio [real $ratio "knee ratio"]
+    set sharp [real $sharp "knee sharpness"]
+    if {$sharp <= 0} {
+        error "knee sharpness $sharp is not positive"
+    }
+    if {$ratio <= 0 || $ratio >= $knee_highest} {
+        return -code error -errorcode {SHIM MODEL FIT} [format \
+            "knee ratio %.5f is outside 0 to %.3f, so it places no knee" $ratio $knee_highest]
+    }
+    return [expr {$ratio / pow(1 - pow($ratio, $sharp), 1.0 / $sharp)}]
+}
+
+proc shim::model::knee_value {headroom scale sharp} {
+    set x [expr {[real $headroom headroom] / [real $scale "knee scale"]}]
+    return [expr {$x / pow(1 + pow($x, $sharp), 1.0 / $sharp)}]
+}
+
+# Scale and sharpness from points of headroom and ratio to the flat
+# current. Without a sharpness, exactly two headrooms give both, by
+# bisection on the sharpness so that both points give one scale. With a
+# sharpness, the scale is the geometric mean of the points' own scales.
+proc shim::model::knee_fit {points {sharp {}}} {
+    variable iterations
+    set rows {}
+    set index 0
+    foreach point $points {
+        incr index
+        if {[llength $point] != 2} {
+            error "knee point $index: expected headroom and ratio, got '$point'"
+        }
+        set headroom [real [lindex $point 0] "knee point $index headroom"]
+        if {$headroom <= 0} {
+            error "knee point $index: headroom $headroom V is not positive"
+        }
+        lappend rows [list $headroom [real [lindex $point 1] "knee point $index ratio"]]
+    }
+    if {[llength $rows] == 0} {
+        error "no knee points"
+    }
+    set rows [lsort -real -index 0 $rows]
+
+    if {$sharp ne ""} {
+        set sharp [real $sharp "knee sharpness"]
+        set sum 0.0
+        foreach row $rows {
+            lassign $row headroom ratio
+            set sum [expr {$sum + log($headroom / [knee_position $ratio $sharp])}]
+        }
+        return [list [expr {exp($sum / [llength $rows])}] $sharp]
+    }
+    if {[llength $rows] != 2} {
+        error "the knee fit needs two headrooms to find its sharpness, got [llength $rows]"
+    }
+    lassign $rows near far
+    lassign $near h1 r1
+    lassign $far  h2 r2
+    if {$h1 == $h2} {
+        error "both knee points are at $h1 V of headroom"
+    }
+    if {$r2 <= $r1} {
+        return -code error -errorcode {SHIM MODEL FIT} \
+            "the output does not rise with headroom from $h1 V to $h2 V"
+    }
+
+    # mismatch of the two points' scales, bisected on a log scale
+    set mismatch {{n h1 r1 h2 r2} {
+        expr {log($h1 / [shim::model::knee_position $r1 $n]) - log($h2 / [shim::model::knee_position $r2 $n])}
+    }}
+    set low  0.3
+    set high 30.0
+    set at_low  [apply $mismatch $low $h1 $r1 $h2 $r2]
+    set at_high [apply $mismatch $high $h1 $r1 $h2 $r2]
+    if {$at_low * $at_high > 0} {
+        return -code error -errorcode {SHIM MODEL FIT} [format \
+            "no knee sharpness from %.1f to %.1f passes %.5f at %g V and %.5f at %g V" \
+            $low $high $r1 $h1 $r2 $h2]
+    }
+    for {set step 0} {$step < $iterations} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set value  [apply $mismatch $middle $h1 $r1 $h2 $r2]
+        if {($value > 0) == ($at_low > 0)} {
+            set low $middle
+            set at_low $value
+        } else {
+            set high $middle
+        }
+    }
+    set sharp [expr {sqrt($low * $high)}]
+    return [list [expr {$h1 / [knee_position $r1 $sharp]}] $sharp]
+}
+
+# Knee scale against current, v_knee (I / i_knee)^knee_exp, from the scales
+# at two currents. Returns v_knee and knee_exp.
+proc shim::model::knee_power {current_a scale_a current_b scale_b} {
+    variable i_knee
+    set current_a [current $current_a "knee current"]
+    set current_b [current $current_b "knee current"]
+    set scale_a   [real $scale_a "knee scale"]
+    set scale_b   [real $scale_b "knee scale"]
+    if {$scale_a <= 0 || $scale_b <= 0} {
+        error "knee scales $scale_a V and $scale_b V must be positive"
+    }
+    if {$current_a == $current_b} {
+        error "the two knee scales are at the same current"
+    }
+    set exponent [expr {log($scale_b / $scale_a) / log($current_b / $current_a)}]
+    return [list [expr {$scale_a * pow($i_knee / $current_a, $exponent)}] $exponent]
 }
 
 # ============================================================================
@@ -346,7 +568,7 @@ proc shim::model::worst {rows} {
 proc shim::model::card {name parameters} {
     set fields {}
     foreach key [lsort [dict keys $parameters]] {
-        lappend fields [format "+ %-12s = %.8g" $key [dict get $parameters $key]]
+        lappend fields [format "+ %-18s = %.8g" $key [dict get $parameters $key]]
     }
     return ".model $name shim_bias\n[join $fields \n]"
 }
@@ -394,8 +616,7 @@ proc shim::model::read_card {path} {
     if {$name eq ""} {
         error "$path: no .model line"
     }
-    foreach key {r_unit tc1_unit tc2_unit i_spec tc1_spec tc2_spec line lambda v_knee
-                 gain1 gain2 gain3 gain4 supply_ratio} {
+    foreach key $shim::model::required_keys {
         if {![dict exists $parameters $key]} {
             error "$path: no $key"
         }

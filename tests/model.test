@@ -203,17 +203,165 @@ test model-slope-order {output voltages given the wrong way round fail} -body {
     shim::model::output_slope 1.2 9.9e-6 0.2 10.1e-6 0.9 10e-6
 } -returnCodes error -result {output voltages 1.2 V and 0.2 V are not rising}
 
-test model-knee-known {tanh(2) of the flat current at 0.1 V gives 50 mV} -body {
-    near [shim::model::knee_scale 0.1 [expr {10e-6 * tanh(2)}] 10e-6] 0.05
+# ============================================================================
+# Supply floor
+# ============================================================================
+
+# Floor points of a known floor at codes 0 and 31
+proc floor_points {v_floor r_floor v_ramp r_ramp} {
+    set points {}
+    foreach {code current supplies} {0 6.8e-6 {1.1 1.2} 31 17.7e-6 {1.2 1.4}} {
+        foreach supply $supplies {
+            lappend points [list $code $current $supply \
+                [shim::model::floor_value $supply $current $v_floor $r_floor $v_ramp $r_ramp]]
+        }
+    }
+    return $points
+}
+
+test model-floor-fraction-nominal {at 1.8 V the fraction is the current over its flat value} -body {
+    format %.6f [shim::model::floor_fraction 1.8 9e-6 10e-6 0.01]
+} -result 0.900000
+
+test model-floor-fraction-line {below 1.8 V the flat value follows the line slope down} -body {
+    set flat [expr {10e-6 * exp(0.01 * (1.2 - 1.8))}]
+    near [shim::model::floor_fraction 1.2 [expr {0.5 * $flat}] 10e-6 0.01] 0.5
 } -result 1
 
-test model-knee-none {a current at its flat value fails} -body {
-    shim::model::knee_scale 0.1 10e-6 10e-6
-} -returnCodes error -result {no knee at 0.1 V of headroom, the current is 1.0000 of its flat value}
+test model-floor-fraction-garbled {a supply that is not a number fails} -body {
+    shim::model::floor_fraction 1,2 5e-6 10e-6 0.01
+} -returnCodes error -result {supply '1,2' is not a number}
+
+test model-ramp-known {positions on the ramp are recovered from the model's fractions} -body {
+    lmap x {0.2 0.5 0.9 1.1} {
+        set fraction [shim::model::floor_value [expr {1.0 + 0.3 * $x}] 0 1.0 0 0.3 0]
+        format %.6f [shim::model::ramp_position $fraction]
+    }
+} -result {0.200000 0.500000 0.900000 1.100000}
+
+test model-ramp-top {a fraction on the flat top places nothing} -body {
+    shim::model::ramp_position 0.999
+} -returnCodes error -errorCode {SHIM MODEL FIT} -match glob -result {floor fraction 0.9990 is off the ramp*}
+
+test model-ramp-bottom {a fraction below the ramp places nothing} -body {
+    shim::model::ramp_position 0.01
+} -returnCodes error -errorCode {SHIM MODEL FIT} -match glob -result {floor fraction 0.0100 is off the ramp*}
+
+test model-floor-known {a known floor is recovered from two supplies at two codes} -body {
+    lassign [shim::model::floor_fit [floor_points 0.95 5000 0.2 14000]] v_floor r_floor v_ramp r_ramp
+    list [near $v_floor 0.95] [near $r_floor 5000] [near $v_ramp 0.2] [near $r_ramp 14000]
+} -result {1 1 1 1}
+
+test model-floor-order {the points in reverse order give the same floor} -body {
+    lassign [shim::model::floor_fit [lreverse [floor_points 0.95 5000 0.2 14000]]] v_floor r_floor v_ramp r_ramp
+    list [near $v_floor 0.95] [near $r_floor 5000] [near $v_ramp 0.2] [near $r_ramp 14000]
+} -result {1 1 1 1}
+
+test model-floor-signs {a start that falls with current and a span that narrows are kept} -body {
+    lassign [shim::model::floor_fit [floor_points 1.0 -2000 0.45 -3000]] v_floor r_floor v_ramp r_ramp
+    list [near $v_floor 1.0] [near $r_floor -2000] [near $v_ramp 0.45] [near $r_ramp -3000]
+} -result {1 1 1 1}
+
+test model-floor-double {a floor twice as wide is told apart} -body {
+    set narrow [lindex [shim::model::floor_fit [floor_points 0.95 5000 0.2 14000]] 2]
+    set wide   [lindex [shim::model::floor_fit [floor_points 0.95 5000 0.4 14000]] 2]
+    format %.4f [expr {$wide / $narrow}]
+} -result 2.0000
+
+test model-floor-falling {a current that falls as the supply rises fails as a fit} -body {
+    shim::model::floor_fit {{0 6.8e-6 1.1 0.7} {0 6.8e-6 1.2 0.4} {31 17.7e-6 1.2 0.4} {31 17.7e-6 1.4 0.8}}
+} -returnCodes error -errorCode {SHIM MODEL FIT} -match glob -result {at code 0 the current does not rise*}
+
+test model-floor-one-code {points at one code fail} -body {
+    shim::model::floor_fit {{0 6.8e-6 1.1 0.4} {0 6.8e-6 1.2 0.7}}
+} -returnCodes error -result {the floor fit needs two codes, got 1}
+
+test model-floor-three-supplies {three supplies at one code fail} -body {
+    shim::model::floor_fit {{0 6.8e-6 1.1 0.4} {0 6.8e-6 1.2 0.7} {0 6.8e-6 1.3 0.9} {31 17.7e-6 1.2 0.4} {31 17.7e-6 1.4 0.8}}
+} -returnCodes error -result {the floor fit needs two supplies at code 0, got 3}
+
+test model-floor-same-current {two codes at one current fail} -body {
+    shim::model::floor_fit {{0 6.8e-6 1.1 0.4} {0 6.8e-6 1.2 0.7} {31 6.8e-6 1.2 0.4} {31 6.8e-6 1.4 0.8}}
+} -returnCodes error -result {the two codes of the floor fit carry the same current}
+
+test model-floor-garbled {a fraction that is not a number fails} -body {
+    shim::model::floor_fit {{0 6.8e-6 1.1 0.4} {0 6.8e-6 1.2 O.7} {31 17.7e-6 1.2 0.4} {31 17.7e-6 1.4 0.8}}
+} -returnCodes error -result {floor fraction 'O.7' is not a number}
+
+test model-floor-short {a point without its fraction fails} -body {
+    shim::model::floor_fit {{0 6.8e-6 1.1 0.4} {0 6.8e-6 1.2}}
+} -returnCodes error -result {floor point 2: expected code, flat current, supply and fraction, got '0 6.8e-6 1.2'}
+
+# ============================================================================
+# Output knee
+# ============================================================================
+
+proc knee_points {scale sharp headrooms} {
+    lmap headroom $headrooms {list $headroom [shim::model::knee_value $headroom $scale $sharp]}
+}
+
+test model-knee-value {the knee gives x / (1 + x^n)^(1/n)} -body {
+    format %.6f [shim::model::knee_value 0.05 0.05 3]
+} -result [format %.6f [expr {pow(2, -1.0 / 3)}]]
+
+test model-knee-known {a knee of 54 mV and sharpness 3.1 is recovered from two headrooms} -body {
+    lassign [shim::model::knee_fit [knee_points 0.054 3.1 {0.05 0.15}]] scale sharp
+    list [near $scale 0.054] [near $sharp 3.1]
+} -result {1 1}
+
+test model-knee-order {the far point first gives the same knee} -body {
+    lassign [shim::model::knee_fit [knee_points 0.054 3.1 {0.15 0.05}]] scale sharp
+    list [near $scale 0.054] [near $sharp 3.1]
+} -result {1 1}
+
+test model-knee-soft {a soft knee of sharpness 1.5 is told from a sharp one} -body {
+    lassign [shim::model::knee_fit [knee_points 0.08 1.5 {0.05 0.15}]] scale sharp
+    list [near $scale 0.08] [near $sharp 1.5]
+} -result {1 1}
+
+test model-knee-one-point {one headroom gives the scale at a given sharpness} -body {
+    lassign [shim::model::knee_fit [knee_points 0.06 3 0.1] 3] scale sharp
+    list [near $scale 0.06] $sharp
+} -result {1 3.0}
+
+test model-knee-one-alone {one headroom without a sharpness fails} -body {
+    shim::model::knee_fit {{0.1 0.9}}
+} -returnCodes error -result {the knee fit needs two headrooms to find its sharpness, got 1}
+
+test model-knee-falling {an output that falls with headroom fails as a fit} -body {
+    shim::model::knee_fit {{0.05 0.9} {0.15 0.7}}
+} -returnCodes error -errorCode {SHIM MODEL FIT} -match glob -result {the output does not rise with headroom*}
+
+test model-knee-none {a current at its flat value places no knee} -body {
+    shim::model::knee_fit {{0.05 0.8} {0.15 1.0}}
+} -returnCodes error -errorCode {SHIM MODEL FIT} -match glob -result {knee ratio 1.00000 is outside 0 to 0.999*}
 
 test model-knee-headroom {a zero headroom fails} -body {
-    shim::model::knee_scale 0 9e-6 10e-6
-} -returnCodes error -result {headroom 0.0 V is not positive}
+    shim::model::knee_fit {{0 0.5} {0.15 0.9}}
+} -returnCodes error -result {knee point 1: headroom 0.0 V is not positive}
+
+test model-knee-garbled {a ratio that is not a number fails} -body {
+    shim::model::knee_fit {{0.05 0.8} {0.15 0,97}}
+} -returnCodes error -result {knee point 2 ratio '0,97' is not a number}
+
+test model-knee-power-known {scales of 50 mV and 65 mV at 5 uA and 20 uA give exponent ln 1.3 / ln 4} -body {
+    lassign [shim::model::knee_power 5e-6 0.05 20e-6 0.065] v_knee exponent
+    list [near $exponent [expr {log(1.3) / log(4)}]] [near $v_knee [expr {0.05 * pow(2, log(1.3) / log(4))}]]
+} -result {1 1}
+
+test model-knee-power-order {the two currents in either order give the same law} -body {
+    lassign [shim::model::knee_power 5e-6 0.05 20e-6 0.065] v_knee exponent
+    lassign [shim::model::knee_power 20e-6 0.065 5e-6 0.05] v_other other
+    list [near $v_knee $v_other 1e-12] [near $exponent $other 1e-12]
+} -result {1 1}
+
+test model-knee-power-falling {a scale that falls with current gives a negative exponent} -body {
+    expr {[lindex [shim::model::knee_power 5e-6 0.065 20e-6 0.05] 1] < 0}
+} -result 1
+
+test model-knee-power-same {two scales at one current fail} -body {
+    shim::model::knee_power 5e-6 0.05 5e-6 0.06
+} -returnCodes error -result {the two knee scales are at the same current}
 
 # ============================================================================
 # Comparison
@@ -258,7 +406,7 @@ test model-worst-short {a row without its model current fails} -body {
 
 test model-card-write {a card lists its parameters in order} -body {
     shim::model::card shim_bias_tt {r_unit 186 gain1 1}
-} -result ".model shim_bias_tt shim_bias\n+ gain1        = 1\n+ r_unit       = 186"
+} -result ".model shim_bias_tt shim_bias\n+ gain1              = 1\n+ r_unit             = 186"
 
 test model-card-read {a written card reads back} -body {
     dict get [shim::model::read_card [case model_card.lib]] r_unit
@@ -276,39 +424,22 @@ test model-card-incomplete {a card without r_unit fails} -body {
     shim::model::read_card [case model_card_incomplete.lib]
 } -returnCodes error -match glob -result {*model_card_incomplete.lib: no r_unit}
 
+test model-card-no-floor {a card without its supply floor fails} -body {
+    shim::model::read_card [case model_card_no_floor.lib]
+} -returnCodes error -match glob -result {*model_card_no_floor.lib: no v_floor}
+
 # ============================================================================
 # Compiled model against the fitted law
 # ============================================================================
 
-# The Verilog-A model and the Tcl law must give the same core current, so
-# the compiled model is run at three codes and two temperatures. Missing
-# openvaf or ngspice fails the test.
-test model-compiled-law {the compiled model follows the Tcl law to 0.01 %} -body {
-    set folder [makeDirectory compiled]
+# Compiles the model into folder and runs a deck there; a missing openvaf
+# or ngspice fails the test that calls it.
+proc run_model {folder lines} {
     set osdi [file join $folder shim_bias.osdi]
-    exec openvaf [file join $root model shim_bias.va] -o $osdi 2>@1
-    set deck [file join $folder law.sp]
+    exec openvaf [file join $::root model shim_bias.va] -o $osdi 2>@1
+    set deck [file join $folder deck.sp]
     set channel [open $deck w]
-    puts $channel [join [list \
-        "compiled model law" \
-        "vsup vdd 0 dc 1.8" \
-        "ren vdd en 1k" \
-        "vt4 trim4 0 dc 1.8" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
-        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 card" \
-        ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 line=0" \
-        "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" \
-        ".control" \
-        "pre_osdi $osdi" \
-        "foreach temp 27 -40" \
-        "  option temp = \$temp" \
-        "  alter vt4 dc = 1.8" \
-        "  op" \
-        "  echo \"i16 = \$&i(vo1)\"" \
-        "  alter vt4 dc = 0" \
-        "  op" \
-        "  echo \"i0 = \$&i(vo1)\"" \
-        "end" \
-        ".endc" ".end"] \n]
+    puts $channel [join [string map [list @OSDI@ $osdi] $lines] \n]
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
@@ -320,6 +451,37 @@ test model-compiled-law {the compiled model follows the Tcl law to 0.01 %} -body
     } finally {
         cd $here
     }
+    return $log
+}
+
+proc printed {log name} {
+    set values [regexp -all -inline -line "^$name = (\\S+)\$" $log]
+    lmap {whole value} $values {expr {double($value)}}
+}
+
+# The Verilog-A model and the Tcl law must give the same core current, so
+# the compiled model is run at three codes and two temperatures.
+test model-compiled-law {the compiled model follows the Tcl law to 0.01 %} -body {
+    set log [run_model [makeDirectory compiled] [list \
+        "compiled model law" \
+        "vsup vdd 0 dc 1.8" \
+        "ren vdd en 1k" \
+        "vt4 trim4 0 dc 1.8" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
+        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 o5 o6 card" \
+        ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 line=0 v_knee=0.01 knee_exp=0" \
+        "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" "vo5 o5 0 dc 0.9" "vo6 o6 0 dc 0.9" \
+        ".control" \
+        "pre_osdi @OSDI@" \
+        "foreach temp 27 -40" \
+        "  option temp = \$temp" \
+        "  alter vt4 dc = 1.8" \
+        "  op" \
+        "  echo \"i16 = \$&i(vo1)\"" \
+        "  alter vt4 dc = 0" \
+        "  op" \
+        "  echo \"i0 = \$&i(vo1)\"" \
+        "end" \
+        ".endc" ".end"]]
     set values [regexp -all -inline -line {^i(?:16|0) = (\S+)$} $log]
     set values [lmap {whole value} $values {expr {double($value)}}]
     set expected {}
@@ -334,5 +496,52 @@ test model-compiled-law {the compiled model follows the Tcl law to 0.01 %} -body
     }
     list [llength $values] {*}$result
 } -result {4 1 1 1 1}
+
+# One instance carries a known floor and one a known knee, at code 16 and
+# 27 C. The floor is read at 1.2 V and the knee at 50 mV below the rail,
+# where IRC1 must follow the plain outputs by default. At 0 V of supply,
+# and with an output held above the rail, no output may sink current.
+test model-compiled-floor-knee {the compiled floor and knee follow the Tcl law, with no reverse current} -body {
+    set common "r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 line=0 lambda=0"
+    set log [run_model [makeDirectory compiled_floor] [list \
+        "compiled model floor and knee" \
+        "vsup vdd 0 dc 1.2" \
+        "ren vdd en 1k" \
+        "bt4 trim4 0 v = v(vdd)" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
+        "nfloor vdd 0 en trim4 trim3 trim2 trim1 trim0 f1 f2 f3 f4 f5 f6 floor" \
+        "nknee vdd 0 en trim4 trim3 trim2 trim1 trim0 k1 k2 k3 k4 k5 k6 knee" \
+        ".model floor shim_bias $common v_knee=0.01 knee_exp=0 v_floor=0.9 r_floor=5000 v_ramp=0.2 r_ramp=14000 tc1_v_floor=0 tc1_r_floor=0 tc1_v_ramp=0 tc1_r_ramp=0" \
+        ".model knee shim_bias $common v_knee=0.05 knee_exp=0.25 knee_sharp=3 v_floor=0 r_floor=0 v_ramp=0.1 r_ramp=0" \
+        "vf1 f1 0 dc 0.6" "vf2 f2 0 dc 0.6" "vf3 f3 0 dc 0.6" "vf4 f4 0 dc 0.6" "vf5 f5 0 dc 0.6" "vf6 f6 0 dc 0.6" \
+        "bk1 k1 0 v = v(vdd) - 0.05" "vk2 k2 0 dc 0" "vk3 k3 0 dc 0" "vk4 k4 0 dc 0" \
+        "bk5 k5 0 v = v(vdd) - 0.05" "vk6 k6 0 dc 1.0" \
+        "vm1 k1x 0 0" \
+        ".control" \
+        "pre_osdi @OSDI@" \
+        "option temp = 27" \
+        "op" \
+        "echo \"floor = \$&i(vf1)\"" \
+        "alter vsup dc = 1.8" \
+        "op" \
+        "echo \"knee = \$&@bk1\[i\]\"" \
+        "echo \"regulated = \$&@bk5\[i\]\"" \
+        "alter vsup dc = 0" \
+        "op" \
+        "echo \"off = \$&i(vf1)\"" \
+        "echo \"off = \$&i(vk2)\"" \
+        "echo \"above = \$&i(vk6)\"" \
+        ".endc" ".end"]]
+    set core [shim::model::predict 200 6e-6 27 16]
+    set floor_wanted [expr {$core * [shim::model::floor_value 1.2 $core 0.9 5000 0.2 14000]}]
+    set scale [expr {0.05 * pow($core / 10e-6, 0.25)}]
+    set knee_wanted [expr {$core * [shim::model::knee_value 0.05 $scale 3]}]
+    lassign [printed $log floor] floor
+    lassign [printed $log knee] knee
+    lassign [printed $log regulated] regulated
+    set off   [printed $log off]
+    set above [printed $log above]
+    list [near $floor $floor_wanted 1e-4] [near $knee $knee_wanted 1e-4] [near $regulated $knee 1e-9] \
+        [llength $off] [expr {min([lindex $off 0], [lindex $off 1]) >= 0}] [expr {[lindex $above 0] >= 0}]
+} -result {1 1 1 2 1 1}
 
 cleanupTests
