@@ -37,13 +37,14 @@ check-generated:
 
 XSCHEM      ?= xschem
 NETLIST_DIR := build/netlist
-CELLS       := shim_startup shim_core shim_cascode shim_outbank
+CELLS       := shim_startup shim_core shim_cascode shim_outbank shim_rcbank
 NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 PORTS_shim_startup := VDD VSS EN PG NG
 PORTS_shim_core    := VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 PORTS_shim_cascode := VDD VSS PG PC NC PD
 PORTS_shim_outbank := VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4
+PORTS_shim_rcbank  := VDD VSS EN PG PC PD NG NC IRC1 IRC2
 
 .PHONY: netlist
 netlist: $(NETLISTS)

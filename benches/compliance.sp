@@ -55,33 +55,57 @@ vsweep sweep 0 pwl(0      0
 * Four references, each with one output swept
 * ============================================================================
 
-* Copy N has its output N on the staircase and the other three on loads, so
-* every output is swept in turn within one transient.
-xdut1 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1   load1b load1c load1d shim_bias
-xdut2 vdd 0 en trim4 trim3 trim2 trim1 trim0 load2a out2   load2c load2d shim_bias
-xdut3 vdd 0 en trim4 trim3 trim2 trim1 trim0 load3a load3b out3   load3d shim_bias
-xdut4 vdd 0 en trim4 trim3 trim2 trim1 trim0 load4a load4b load4c out4   shim_bias
+* Copy N has its output N on the staircase and the others on loads, so every
+* output is swept in turn within one transient. Copies 5 and 6 sweep the
+* regulated outputs.
+xdut1 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1   load1b load1c load1d load1e load1f shim_bias
+xdut2 vdd 0 en trim4 trim3 trim2 trim1 trim0 load2a out2   load2c load2d load2e load2f shim_bias
+xdut3 vdd 0 en trim4 trim3 trim2 trim1 trim0 load3a load3b out3   load3d load3e load3f shim_bias
+xdut4 vdd 0 en trim4 trim3 trim2 trim1 trim0 load4a load4b load4c out4   load4e load4f shim_bias
+xdut5 vdd 0 en trim4 trim3 trim2 trim1 trim0 load5a load5b load5c load5d irc1   load5f shim_bias
+xdut6 vdd 0 en trim4 trim3 trim2 trim1 trim0 load6a load6b load6c load6d load6e irc2   shim_bias
 
-vm1 out1 sweep 0
-vm2 out2 sweep 0
-vm3 out3 sweep 0
-vm4 out4 sweep 0
+vm1  out1 sweep 0
+vm2  out2 sweep 0
+vm3  out3 sweep 0
+vm4  out4 sweep 0
+vmr1 irc1 sweep 0
+vmr2 irc2 sweep 0
 
 xload1b load1b 0 shim_load
 xload1c load1c 0 shim_load
 xload1d load1d 0 shim_load
+xload1e load1e 0 shim_load
+xload1f load1f 0 shim_load
 xload2a load2a 0 shim_load
 xload2c load2c 0 shim_load
 xload2d load2d 0 shim_load
+xload2e load2e 0 shim_load
+xload2f load2f 0 shim_load
 xload3a load3a 0 shim_load
 xload3b load3b 0 shim_load
 xload3d load3d 0 shim_load
+xload3e load3e 0 shim_load
+xload3f load3f 0 shim_load
 xload4a load4a 0 shim_load
 xload4b load4b 0 shim_load
 xload4c load4c 0 shim_load
+xload4e load4e 0 shim_load
+xload4f load4f 0 shim_load
+xload5a load5a 0 shim_load
+xload5b load5b 0 shim_load
+xload5c load5c 0 shim_load
+xload5d load5d 0 shim_load
+xload5f load5f 0 shim_load
+xload6a load6a 0 shim_load
+xload6b load6b 0 shim_load
+xload6c load6c 0 shim_load
+xload6d load6d 0 shim_load
+xload6e load6e 0 shim_load
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 tran 20n 76u 0 20n
 
 * ============================================================================
@@ -97,9 +121,9 @@ let centre = final
 * ============================================================================
 
 * Each step is read over 0.9 us, ending 0.1 us before the next step.
-let deviation = vector(4)
+let deviation = vector(count)
 let index     = 0
-foreach meter vm1 vm2 vm3 vm4
+foreach meter $meters
   let worst = 0
   let step  = 0
   while step < 9
@@ -120,7 +144,7 @@ end
 
 if running
   let index = 0
-  while index < 4
+  while index < count
     let percent = deviation[index]
     echo deviation_pct = $&percent
     let index = index + 1

@@ -21,11 +21,13 @@ ren  vramp en  1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 
 * ============================================================================
 * Three temperatures in one process
@@ -58,7 +60,7 @@ end
 * Drift is the change from -40 C to 105 C over the 27 C value.
 if alive
   let index = 0
-  while index < 4
+  while index < count
     let drift = (currents[index + 8] - currents[index])/currents[index + 4]*100
     echo drift_pct = $&drift
     let index = index + 1

@@ -26,11 +26,13 @@ ren  venable en  1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 tran 20n 110u 0 20n
 
 * ============================================================================
@@ -51,7 +53,7 @@ let ending = 110u
 * Taken from 10 us after the falling edge, once the turn-off tail of the
 * 100 pF mirror gate has passed, up to the rising edge.
 let leakage = 0
-foreach meter vm1 vm2 vm3 vm4
+foreach meter $meters
   let high = 1
   let low  = -1
   meas tran high max i($meter) from=50u to=70u
@@ -66,6 +68,7 @@ let off = leakage*1e6
 
 let edge = 70u
 .include benches/rise.inc
+.include benches/overshoot.inc
 
 * ============================================================================
 * Figures
@@ -80,9 +83,11 @@ end
 
 if running_before * running
   echo restart_us = $&t90
+  echo peak_ratio = $&peak
 else
   echo reference not running after restart: an output is outside 1 uA to 50 uA or still moving at 110 us
   echo restart_us = 40
+  echo peak_ratio = 100
 end
 .endc
 

@@ -21,11 +21,13 @@ ren  vramp en  1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 tran 20n 40u 0 20n
 
 * ============================================================================
@@ -37,7 +39,7 @@ let ending = 40u
 
 if running
   let index = 0
-  while index < 4
+  while index < count
     let current = final[index]*1e6
     echo iout_ua = $&current
     let index = index + 1

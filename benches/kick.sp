@@ -17,10 +17,12 @@ ren  vramp en  1k
 * Core held off
 * ============================================================================
 
-* NG at VSS is a core at zero current. PG stands 1 V below the supply, the
-* far end of the swing through which the kick must pull the mirror gate.
+* NG at VSS is a core at zero current. PG stands 0.7 V below the supply,
+* where no mirror device conducts at any corner, so MPS stays off and the
+* kick is held on. Nearer 1 V the mirror conducts at ff_hot and the sense
+* rightly releases the kick.
 vng ng 0 0
-vpg pg 0 pwl(0 0 5u {vdd - 1})
+vpg pg 0 pwl(0 0 5u {vdd - 0.7})
 
 xdut vdd 0 en pg ng shim_startup
 
@@ -32,8 +34,8 @@ tran 10n 30u 0 10n
 * Figures
 * ============================================================================
 
-* The MPU chain charges K with about 0.1 uA, so every reading is taken
-* over the last 2 us of a 30 us run.
+* Only MNR, with half of the chain's 0.1 uA, holds S low against MPS, so
+* every reading is taken over the last 2 us of a 30 us run.
 let sink      = 1
 let kick_gate = -1
 let supply    = 1e6

@@ -35,12 +35,14 @@ ren  vramp en  1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 tran 20n 60u 0 20n
 
 * ============================================================================
@@ -56,9 +58,9 @@ let ending = 40u
 
 * Each supply level is read over 0.9 us, ending 0.1 us before the next
 * step, and the spread is taken relative to the 1.80 V level.
-let deviation = vector(4)
+let deviation = vector(count)
 let index     = 0
-foreach meter vm1 vm2 vm3 vm4
+foreach meter $meters
   let highest = 0
   let lowest  = 1
   let nominal = -1
@@ -85,7 +87,7 @@ end
 
 if running
   let index = 0
-  while index < 4
+  while index < count
     let percent = deviation[index]
     echo deviation_pct = $&percent
     let index = index + 1

@@ -24,15 +24,16 @@ ren  vramp en  1k
 * node's response to its own injection is flat or falls with frequency while
 * the loop is well damped, and rises above its low-frequency value where
 * the loop has a complex pole pair.
-xdut vdd 0 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4
+xdut vdd 0 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 + pg pc nc ng shim_bias_split
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 iinjng 0 ng dc 0 ac 1
 iinjpg 0 pg dc 0 ac 0
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4) v(ng) v(pg)
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) v(ng) v(pg)
 
 * ============================================================================
 * Operating point
@@ -49,6 +50,7 @@ let results = 0*vector(3)
 op
 let results[0] = (i(vm1) ge 1e-6) * (i(vm1) le 50e-6) * (i(vm2) ge 1e-6) * (i(vm2) le 50e-6)
 +             * (i(vm3) ge 1e-6) * (i(vm3) le 50e-6) * (i(vm4) ge 1e-6) * (i(vm4) le 50e-6)
++             * (i(vmr1) ge 1e-6) * (i(vmr1) le 50e-6) * (i(vmr2) ge 1e-6) * (i(vmr2) le 50e-6)
 
 * ============================================================================
 * Peaking at NG and at PG

@@ -20,6 +20,8 @@ set outputs {
     {IOUT2  vm2  gain2  {}  0.15}
     {IOUT3  vm3  gain3  {}  {}}
     {IOUT4  vm4  gain4  {}  {}}
+    {IRC1   vmr1 gain_rc1  _rc1  0.05}
+    {IRC2   vmr2 gain_rc2  _rc2  0.15}
 }
 
 # output pins of the model, in its order
@@ -45,9 +47,9 @@ set compare_vdds  {1.62 1.71 1.8 1.89 1.98}
 set ramp_end      6e-6
 set first_window  30e-6
 set code_window   10e-6
-set step_window   6e-6
+set step_window   10e-6
 set knee_window   16e-6
-set floor_window  10e-6
+set floor_window  16e-6
 set average       2e-6
 set edge          100e-9
 set step          20n
@@ -55,7 +57,7 @@ set settle_pct    0.1
 set current_low   1e-6
 set current_high  50e-6
 set failing_pct   100
-set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank}
+set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank}
 set va_source     [file join $root model shim_bias.va]
 
 # ============================================================================

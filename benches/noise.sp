@@ -22,8 +22,9 @@ ren  vramp en  1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 * Noise analysis takes a voltage output, so the current in vm1 is read as
 * the voltage of a 1 Ohm transresistance.
@@ -45,7 +46,8 @@ let results = 0*vector(6)
 op
 let results[0] = (i(vm1) ge 1e-6) * (i(vm1) le 50e-6) * (i(vm2) ge 1e-6) * (i(vm2) le 50e-6)
 +             * (i(vm3) ge 1e-6) * (i(vm3) le 50e-6) * (i(vm4) ge 1e-6) * (i(vm4) le 50e-6)
-print i(vm1) i(vm2) i(vm3) i(vm4)
++             * (i(vmr1) ge 1e-6) * (i(vmr1) le 50e-6) * (i(vmr2) ge 1e-6) * (i(vmr2) le 50e-6)
+print i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 
 * ============================================================================
 * Noise from 1 kHz to 10 MHz
@@ -57,7 +59,7 @@ noise v(sense) vsup dec 20 1k 10meg
 let results[5] = onoise_total
 setplot previous
 let index = 0
-while index < 4
+while index < count
   let point = 20*index
   let error = abs(frequency[point]/(1e3*10^index) - 1)
   if error lt 1e-6

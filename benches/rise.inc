@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* rise.inc    Time to 90% of final on the four outputs
+* rise.inc    Time to 90% of final on the outputs
 * ----------------------------------------------------------------------------
 
 * Included inside a .control block after settled.inc. It reads "edge", the
@@ -9,7 +9,7 @@
 * An output that is already above 90% at the edge counts from the edge.
 let reached = edge
 let index   = 0
-foreach meter vm1 vm2 vm3 vm4
+foreach meter $meters
   let above    = i($meter) ge 0.9*final[index]
   let below    = max(vecmax(time*(1 - above)), edge)
   let crossing = vecmin(time + 1*(1 - above) + 1*(time le below))

@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------------
-* settled.inc    Running check of the four outputs
+* settled.inc    Running check of the outputs
 * ----------------------------------------------------------------------------
 
 * Included inside a .control block after a transient. It reads "ending",
-* the end of the window in seconds, and sets "final" to the four outputs
-* averaged over the last 2 us. "running" is 1 only when each output lies
-* between 1 uA and 50 uA and moved less than 0.2% over the last 5 us.
+* the end of the window in seconds, and the list "meters" of output
+* ammeters, and sets "final" to each output averaged over the last 2 us.
+* "running" is 1 only when each output lies between 1 uA and 50 uA and
+* moved less than 0.2% over the last 5 us.
 *
 * The window must refuse a core that rests at zero, which leaks far below
 * 1 uA, and accept every point the reference really runs at. Over codes 0
@@ -14,12 +15,17 @@
 * factor of about 5 below and 2 above for parasitics and crossings. The
 * upper bound still refuses a core that runs away, for example with RS
 * shorted.
-let final   = vector(4)
+let count = 0
+foreach meter $meters
+  let count = count + 1
+end
+
+let final   = vector(count)
 let running = 1
 let index   = 0
 let average = ending - 2u
 let settle  = ending - 5u
-foreach meter vm1 vm2 vm3 vm4
+foreach meter $meters
   let late = -1
   let high = 1
   let low  = -1

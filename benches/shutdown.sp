@@ -31,11 +31,13 @@ ren   venable en      1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmsup) v(vdd) v(xdut.pg) v(xdut.ng)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vmsup) v(vdd) v(xdut.pg) v(xdut.ng)
 
 * Results live in the const plot, because the operating point below opens
 * a new plot. vector(n) counts up from 0, so every slot is cleared to 0,
@@ -82,6 +84,7 @@ let results[2] = late
 op
 let results[3] = (v(vdd) - v(xdut.pg) lt 0.02) * (v(xdut.ng) lt 0.02)
 +              * (abs(i(vm1)) lt 1e-6) * (abs(i(vm2)) lt 1e-6) * (abs(i(vm3)) lt 1e-6) * (abs(i(vm4)) lt 1e-6)
++              * (abs(i(vmr1)) lt 1e-6) * (abs(i(vmr2)) lt 1e-6)
 let results[4] = i(vmsup)
 
 * ============================================================================

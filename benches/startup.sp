@@ -23,12 +23,14 @@ ren  vramp en  1k
 
 vmsup vdd   vddsu 0
 vmsun vsssu 0     0
-xdut vdd 0 vddsu vsssu en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4
+xdut vdd 0 vddsu vsssu en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 + pg pc nc ng shim_bias_split
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmsup) i(vmsun) v(xdut.xstartup.k)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vmsup) i(vmsun) v(xdut.xstartup.k)
 tran 20n 40u 0 20n
 
 * ============================================================================
@@ -40,6 +42,16 @@ let ending = 40u
 
 let edge = 5u
 .include benches/rise.inc
+
+* ============================================================================
+* Overshoot and settling
+* ============================================================================
+
+* The ramp starts the core while the supply is still rising, so the peak is
+* taken from the start of the ramp.
+let edge = 0
+.include benches/overshoot.inc
+let settling = max(settling - 5, 0)
 
 * ============================================================================
 * Start-up block current
@@ -67,11 +79,15 @@ if running
   echo t90_us = $&t90
   echo su_current_ua = $&startup_current
   echo kick_mv = $&kick
+  echo peak_ratio = $&peak
+  echo settling_us = $&settling
 else
   echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo t90_us = 40
   echo su_current_ua = 1e6
   echo kick_mv = 1e6
+  echo peak_ratio = 100
+  echo settling_us = 40
 end
 .endc
 

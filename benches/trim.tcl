@@ -21,7 +21,8 @@ set average       2e-6
 set settle        5e-6
 set final_stop    40e-6
 set step          20n
-set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank}
+set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank}
+set outputs       {{IOUT1 vm1} {IOUT2 vm2} {IOUT3 vm3} {IOUT4 vm4} {IRC1 vmr1} {IRC2 vmr2}}
 set codes         $shim::trim::codes
 
 # ============================================================================
@@ -46,7 +47,7 @@ proc fail_figure {code reason} {
 # integrate with Gear, because trapezoidal integration rings on the output
 # loads and reads as an output that never settles.
 proc deck {title preamble level trim stop control} {
-    global ramp_end step root
+    global ramp_end step root outputs
     join [list \
         $title \
         $preamble \
@@ -60,10 +61,11 @@ proc deck {title preamble level trim stop control} {
         $trim \
         "" \
         "* reference and loads" \
-        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias" \
+        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias" \
         ".include [file join $root benches outputs.spice]" \
+        ".include [file join $root benches regulated.spice]" \
         "" \
-        ".save i(vm1) i(vm2) i(vm3) i(vm4)" \
+        ".save [join [lmap output $outputs {format i(%s) [lindex $output 1]}]]" \
         ".options method=gear" \
         ".control" \
         "tran $step [seconds $stop] 0 $step" \
@@ -158,7 +160,7 @@ try {
         ".temp $sweep_temp" \
         ".param vsweep=$sweep_vdd"] \n] \
         {vsweep} [join $bits \n] $sweep_stop [join [list \
-        "let imean = (i(vm1) + i(vm2) + i(vm3) + i(vm4)) / 4" \
+        "let imean = ([join [lmap output $outputs {format i(%s) [lindex $output 1]}] { + }]) / [llength $outputs]" \
         {*}$measures] \n]]
 
     set started [clock milliseconds]
@@ -216,14 +218,16 @@ try {
 
     set measures {}
     set wanted   {}
-    foreach k {1 2 3 4} {
-        lappend measures [format "meas tran mavg%d avg i(vm%d) from=%s to=%s" \
-            $k $k [seconds [expr {$final_stop - $average}]] [seconds $final_stop]]
-        lappend measures [format "meas tran mswing%d pp i(vm%d) from=%s to=%s" \
-            $k $k [seconds [expr {$final_stop - $settle}]] [seconds $final_stop]]
-        lappend measures "echo \"iout$k = \$&mavg$k\""
-        lappend measures "echo \"swing$k = \$&mswing$k\""
-        lappend wanted iout$k swing$k
+    foreach output $outputs {
+        lassign $output name meter
+        set key [string tolower $name]
+        lappend measures [format "meas tran mavg_%s avg i(%s) from=%s to=%s" \
+            $key $meter [seconds [expr {$final_stop - $average}]] [seconds $final_stop]]
+        lappend measures [format "meas tran mswing_%s pp i(%s) from=%s to=%s" \
+            $key $meter [seconds [expr {$final_stop - $settle}]] [seconds $final_stop]]
+        lappend measures "echo \"current_$key = \$&mavg_$key\""
+        lappend measures "echo \"swing_$key = \$&mswing_$key\""
+        lappend wanted current_$key swing_$key
     }
 
     set final_deck [deck "shim-bias outputs at the chosen trim code" $includes \
@@ -247,18 +251,22 @@ try {
         error "final run ends less than 30 us after the supply ramp"
     }
 
-    set outputs {}
-    foreach k {1 2 3 4} {
-        lappend outputs [list [dict get $result iout$k] [dict get $result swing$k]]
+    set measured {}
+    set names    {}
+    foreach output $outputs {
+        set key [string tolower [lindex $output 0]]
+        lappend measured [list [dict get $result current_$key] [dict get $result swing_$key]]
+        lappend names [lindex $output 0]
     }
-    set verdict [shim::trim::judge $outputs $target]
+    set verdict [shim::trim::judge $measured $target $names]
     if {[llength [dict get $verdict reasons]]} {
         fail_figure $chosen [join [dict get $verdict reasons] {, }]
     }
 
     puts "code = $chosen"
-    foreach k {1 2 3 4} {
-        puts [format "iout%d_ua = %.4f" $k [expr {[dict get $result iout$k] * 1e6}]]
+    foreach output $outputs {
+        set key [string tolower [lindex $output 0]]
+        puts [format "%s_ua = %.4f" $key [expr {[dict get $result current_$key] * 1e6}]]
     }
     puts [format "error_pct = %.4f" [dict get $verdict error_pct]]
 

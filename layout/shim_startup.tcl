@@ -118,19 +118,26 @@ proc bar {name side x_to} {
 # ============================================================================
 
 # Coordinates are in um. The NMOS row stands on the VSS rail and the PMOS
-# row hangs from the VDD rail, with the signal tracks between them. The
-# MPU chain stands on the right.
+# row hangs from the VDD rail, with the signal tracks between them. The MPU
+# chain hangs on the right above the tracks, so MNK, MND and MNR fit under
+# it, and the sense device MPS hangs beside it.
 set ring_n   0.70
-set ring_p   11.36
-set stack_x  29.00
-set rail_end 39.98
+set ring_p   15.20
+set stack_x  25.95
+set vss_end  32.60
+set vdd_end  45.25
 
+# Tracks of the devices under the chain lie lowest. The lower gate pad of
+# MPU4 is metal1 over the whole 20 um gate, so ring_p keeps it clear of the
+# S vias below it.
 array set track_y {
     K    4.80
-    NG   5.40
-    ENB  6.00
-    PG   6.60
-    EN   7.20
+    PG   5.40
+    D    6.00
+    S    6.60
+    NG   7.20
+    ENB  7.80
+    EN   8.40
 }
 
 # ============================================================================
@@ -143,14 +150,19 @@ nmos MNE2 1   0.5  7.45
 
 pmos MPI  1   0.5  1.25
 pmos MPE1 2   0.5  5.90
-pmos MPE2 1   0.5 16.70
+pmos MPE2 1   0.5 13.65
 
 # ============================================================================
-# Kick devices
+# Sense and kick devices
 # ============================================================================
 
-nmos MNS  2   2   11.30
-nmos MNK  2   0.5 15.15
+nmos MNKI 0.5  0.5 10.55
+nmos MNK  0.42 1   13.90
+nmos MND  1    4   18.50
+nmos MNR  0.5  4   29.40
+
+pmos MPKI 0.5  0.5 10.55
+pmos MPS  18   6   41.25
 
 # ============================================================================
 # MPU chain
@@ -180,7 +192,7 @@ link right MPU1 MPU2
 link left  MPU2 MPU3
 link right MPU3 MPU4
 
-# Gate spine to VSS
+# Gate spine to VSS, between MND and MNR
 rect metal1 [expr {$stack_x - 0.2}] 0 [expr {$stack_x + 0.2}] \
             [expr {[centre_y MPU1] + 0.645}]
 
@@ -188,17 +200,19 @@ rect metal1 [expr {$stack_x - 0.2}] 0 [expr {$stack_x + 0.2}] \
 # Wells and rails
 # ============================================================================
 
-# One well over the PMOS row, merged with the well of the chain
+# One well over the PMOS row, the chain and the top of MPS
 rect nwell 0.02 [expr {$ring_p - 3.925}] [expr {$stack_x - 10.88}] [expr {$ring_p + 0.265}]
+rect nwell [expr {$stack_x + 10.70}] [expr {[centre_y MPU4] - 1.305}] \
+           [expr {[centre_x MPS] - 3.70}] [expr {$ring_p + 0.265}]
 
-rect metal1 0 0 [expr {$stack_x + 0.5}] [expr {$ring_n + 0.115}]
-rect metal1 0 [expr {$ring_p - 0.115}] $rail_end [expr {$ring_p + 0.7}]
+rect metal1 0 0 $vss_end [expr {$ring_n + 0.115}]
+rect metal1 0 [expr {$ring_p - 0.115}] $vdd_end [expr {$ring_p + 0.7}]
 
 # Sources
-foreach name {MNI MNE1 MNE2 MNS MNK} {
+foreach name {MNI MNE1 MNE2 MNKI MNK MND MNR} {
     leg $name left 0
 }
-foreach name {MPI MPE1 MPE2} {
+foreach name {MPI MPE1 MPE2 MPS} {
     leg $name left [expr {$ring_p + 0.7}]
 }
 
@@ -233,36 +247,73 @@ track ENB [leg_x MNI right] [gate_x MPE2]
 # PG
 leg MPE1 right $track_y(PG)
 leg MNK  right $track_y(PG)
+gate MPS $track_y(PG)
 via [leg_x MPE1 right] $track_y(PG)
 via [leg_x MNK right]  $track_y(PG)
-track PG [leg_x MPE1 right] [leg_x MNK right]
+via [gate_x MPS]       $track_y(PG)
+track PG [leg_x MPE1 right] [gate_x MPS]
 
 # NG
 leg MNE1 right $track_y(NG)
-gate MNS $track_y(NG)
 via [leg_x MNE1 right] $track_y(NG)
-via [gate_x MNS] $track_y(NG)
-track NG [leg_x MNE1 right] [gate_x MNS]
+track NG [leg_x MNE1 right] [expr {[leg_x MNE1 right] + 1.0}]
 
-# U from MPE2 to the top of the chain
+# ============================================================================
+# Pull-up node U
+# ============================================================================
+
+# From MPE2 to the top of the chain in metal1, and over to the source of
+# MPKI in metal2
 rect metal1 [expr {[centre_x MPE2] + 0.28}] [expr {[centre_y MPU1] - 0.21}] \
             [expr {$stack_x - 10.03}]                [expr {[centre_y MPU1] + 0.21}]
+
+set u_y [centre_y MPKI]
+via [leg_x MPKI left]  $u_y
+via [leg_x MPE2 right] $u_y
+rect metal2 [expr {[leg_x MPKI left] - 0.16}] [expr {$u_y - 0.15}] \
+            [expr {[leg_x MPE2 right] + 0.16}] [expr {$u_y + 0.15}]
+
+# ============================================================================
+# Sense nodes D and S
+# ============================================================================
+
+# D from the bottom of the chain to the diode MND and the gate of MNR
+set d_x [expr {$stack_x - 11.115}]
+bar MPU4 left [expr {$d_x - 0.185}]
+rect metal1 [expr {$d_x - 0.185}] [expr {[centre_y MPU4] - 0.21}] \
+            [expr {$d_x + 0.185}] $track_y(D)
+via $d_x $track_y(D)
+
+gate MND $track_y(D)
+leg  MND right $track_y(D)
+gate MNR $track_y(D)
+via [gate_x MND]      $track_y(D)
+via [leg_x MND right] $track_y(D)
+via [gate_x MNR]      $track_y(D)
+track D $d_x [gate_x MNR]
+
+# S from the drains of MPS and MNR to the inverter gates, which run
+# straight from MNKI to MPKI
+rect metal1 [expr {[gate_x MNKI] - 0.115}] [expr {[centre_y MNKI] + 0.525}] \
+            [expr {[gate_x MNKI] + 0.115}] [expr {[centre_y MPKI] - 0.57}]
+leg MNR right $track_y(S)
+via [gate_x MNKI]     $track_y(S)
+via [leg_x MNR right] $track_y(S)
+via [leg_x MPS right] $track_y(S)
+track S [gate_x MNKI] [leg_x MPS right]
 
 # ============================================================================
 # Kick node K
 # ============================================================================
 
-set k_x [expr {$stack_x - 11.115}]
-bar MPU4 left [expr {$k_x - 0.185}]
-rect metal1 [expr {$k_x - 0.185}] [expr {[centre_y MPU4] - 0.21}] \
-            [expr {$k_x + 0.185}] $track_y(K)
-via $k_x $track_y(K)
+# Inverter output straight from MNKI to MPKI
+rect metal1 [expr {[leg_x MNKI right] - 0.185}] [expr {[centre_y MNKI] - 0.25}] \
+            [expr {[leg_x MNKI right] + 0.185}] [expr {[centre_y MPKI] + 0.25}]
 
-foreach name {MNE2 MNS} {
-    leg $name right $track_y(K)
-    via [leg_x $name right] $track_y(K)
-}
-track K [leg_x MNE2 right] $k_x
+leg MNE2 right $track_y(K)
+via [leg_x MNE2 right] $track_y(K)
+via [leg_x MNKI right] $track_y(K)
+track K [leg_x MNE2 right] [gate_x MNK]
 
 # ============================================================================
 # Kick gate
@@ -291,6 +342,9 @@ pin EN  metal2 [expr {[gate_x MNI] + 0.8}]       $track_y(EN)           3
 pin PG  metal2 [expr {[leg_x MPE1 right] + 0.8}] $track_y(PG)           4
 pin NG  metal2 [expr {[leg_x MNE1 right] + 0.8}] $track_y(NG)           5
 pin K   metal2 [expr {[leg_x MNE2 right] + 0.8}] $track_y(K)            0
+pin D   metal2 [expr {$d_x + 0.8}]               $track_y(D)            0
+pin S   metal2 [expr {[gate_x MNKI] + 0.8}]      $track_y(S)            0
+pin U   metal2 [expr {[leg_x MPKI left] + 1.2}]  $u_y                   0
 
 # ============================================================================
 # Output

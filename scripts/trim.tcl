@@ -251,8 +251,9 @@ proc shim::trim::unsettled {sweep earlier {pct {}}} {
 # Each output is a pair of its mean current and its peak-to-peak movement
 # over the settling window. The result holds the worst error from the target
 # in percent, or the failing value with the reasons when an output is out of
-# its window or still moving.
-proc shim::trim::judge {outputs {target 10e-6}} {
+# its window or still moving. Reasons name each output from the given names,
+# or IOUT1, IOUT2 and so on.
+proc shim::trim::judge {outputs {target 10e-6} {names {}}} {
     variable number
     variable current_low
     variable current_high
@@ -271,6 +272,7 @@ proc shim::trim::judge {outputs {target 10e-6}} {
     set index   0
     foreach output $outputs {
         incr index
+        set name [expr {$index <= [llength $names] ? [lindex $names $index-1] : "IOUT$index"}]
         if {[llength $output] != 2} {
             error "output $index: expected current and movement, got '$output'"
         }
@@ -281,13 +283,13 @@ proc shim::trim::judge {outputs {target 10e-6}} {
             }
         }
         if {$current < $current_low || $current > $current_high} {
-            lappend reasons [format "IOUT%d at %.4g uA is outside %.4g uA to %.4g uA" \
-                $index [expr {$current * 1e6}] [expr {$current_low * 1e6}] [expr {$current_high * 1e6}]]
+            lappend reasons [format "%s at %.4g uA is outside %.4g uA to %.4g uA" \
+                $name [expr {$current * 1e6}] [expr {$current_low * 1e6}] [expr {$current_high * 1e6}]]
             continue
         }
         if {abs($swing) > $settle_pct / 100.0 * $current} {
-            lappend reasons [format "IOUT%d still moves by %.3f %%" \
-                $index [expr {abs($swing) / $current * 100}]]
+            lappend reasons [format "%s still moves by %.3f %%" \
+                $name [expr {abs($swing) / $current * 100}]]
             continue
         }
         set worst [expr {max($worst, abs($current - $target) / $target * 100)}]

@@ -314,6 +314,15 @@ test trim-judge-quiet {an output moving by 0.15 % passes} -body {
     dict get [shim::trim::judge {{10e-6 0} {10e-6 1.5e-8} {10e-6 0} {10.1e-6 0}}] reasons
 } -result {}
 
+test trim-judge-names {reasons carry the given output names} -body {
+    shim::trim::judge {{10e-6 0} {10e-6 0} {10e-6 0} {10e-6 0} {10e-6 0} {16e-6 0}} 10e-6 \
+        {IOUT1 IOUT2 IOUT3 IOUT4 IRC1 IRC2}
+} -result {error_pct 100 reasons {{IRC2 at 16 uA is outside 5 uA to 15 uA}}}
+
+test trim-judge-regulated-worst {a regulated output can set the error} -body {
+    format %.6f [dict get [shim::trim::judge {{10e-6 0} {10e-6 0} {10.1e-6 0} {10e-6 0} {9.75e-6 0} {10e-6 0}}] error_pct]
+} -result 2.500000
+
 test trim-judge-empty {no outputs fail} -body {
     shim::trim::judge {}
 } -returnCodes error -result {no outputs to judge}

@@ -79,7 +79,7 @@ N 320 400 320 420 {lab=VSS}
 N 320 370 420 370 {lab=VSS}
 N 420 370 420 420 {lab=VSS}
 N 320 340 320 310 {lab=NG}
-N 320 310 580 310 {lab=NG}
+N 320 310 460 310 {lab=NG}
 N 460 310 460 250 {lab=NG}
 N 460 250 400 250 {lab=NG}
 T {NG to VSS when off} 440 375 0 0 0.2 0.2 {}
@@ -154,9 +154,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 600 310 0 0 {name=MNS
-W=2
-L=2
+C {sky130_fd_pr/nfet_01v8.sym} 600 310 0 0 {name=MND
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,7 +177,13 @@ N 620 -10 620 50 {lab=K2}
 C {devices/lab_wire.sym} 620 20 0 0 {name=l4 sig_type=std_logic lab=K2}
 N 620 110 620 170 {lab=K3}
 C {devices/lab_wire.sym} 620 140 0 0 {name=l5 sig_type=std_logic lab=K3}
-N 620 230 620 280 {lab=K}
+N 620 230 620 280 {lab=D}
+C {devices/lab_wire.sym} 620 245 0 1 {name=l10 sig_type=std_logic lab=D}
+N 580 310 560 310 {lab=D}
+N 560 310 560 260 {lab=D}
+N 560 260 620 260 {lab=D}
+N 620 260 760 260 {lab=D}
+N 760 260 760 310 {lab=D}
 N 620 340 620 420 {lab=VSS}
 N 720 -420 720 200 {lab=VDD}
 N 620 -280 720 -280 {lab=VDD}
@@ -193,16 +199,100 @@ N 500 200 580 200 {lab=VSS}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 N 620 310 700 310 {lab=VSS}
 N 700 310 700 420 {lab=VSS}
-N 620 250 1180 250 {lab=K}
+N 940 250 1180 250 {lab=K}
 C {devices/lab_wire.sym} 1160 250 0 0 {name=l7 sig_type=std_logic lab=K}
 T {cuts the MPU supply when off} 740 -300 0 0 0.2 0.2 {}
 T {0.42/20, four in series with their gates
 on VSS, so a half-charged NG cannot
 starve the pull-up. Idle 0.21 uA at
 ff_hot and 105 C (R2, C4)} 740 -150 0 0 0.2 0.2 {}
-T {a tenth of MN1, releases K near
-0.8 uA of core current and holds
-it at 16 mV when running (R3)} 720 290 0 0 0.2 0.2 {}
+T {MND 1/4 takes the pull-up current,
+MNR 0.5/4 sinks half of it from S} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 310 0 0 {name=MNR
+W=0.5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 800 340 800 420 {lab=VSS}
+N 800 310 840 310 {lab=VSS}
+N 840 310 840 420 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 780 160 0 0 {name=MPS
+W=18
+L=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 800 -420 800 130 {lab=VDD}
+N 800 160 840 160 {lab=VDD}
+N 840 160 840 100 {lab=VDD}
+N 840 100 800 100 {lab=VDD}
+N 740 160 760 160 {lab=PG}
+C {devices/lab_pin.sym} 740 160 0 0 {name=l11 sig_type=std_logic lab=PG}
+N 800 190 800 280 {lab=S}
+C {devices/lab_wire.sym} 800 215 0 0 {name=l12 sig_type=std_logic lab=S}
+T {MPS, one 18/6 finger of MPA, carries
+a twentieth of the mirror current, so S
+rises once the core passes about 2 uA} 860 10 0 0 0.2 0.2 {}
+N 800 235 880 235 {lab=S}
+N 880 180 880 290 {lab=S}
+N 880 180 900 180 {lab=S}
+N 880 290 900 290 {lab=S}
+C {sky130_fd_pr/pfet_01v8.sym} 920 180 0 0 {name=MPKI
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 920 290 0 0 {name=MNKI
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 940 120 940 150 {lab=U}
+C {devices/lab_pin.sym} 940 120 0 0 {name=l13 sig_type=std_logic lab=U}
+N 940 180 960 180 {lab=VDD}
+N 960 180 960 120 {lab=VDD}
+C {devices/lab_pin.sym} 960 120 0 1 {name=l14 sig_type=std_logic lab=VDD}
+N 940 210 940 260 {lab=K}
+N 940 320 940 420 {lab=VSS}
+N 940 290 960 290 {lab=VSS}
+N 960 290 960 420 {lab=VSS}
+T {inverter from U drives K, so the kick
+stops within tens of ns of the trip} 860 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 330 0 0 {name=MNE2
 W=1
 L=0.5
@@ -240,8 +330,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNK
-W=2
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -264,5 +354,6 @@ N 1220 280 1220 420 {lab=VSS}
 N 1220 250 1290 250 {lab=VSS}
 N 1290 250 1290 420 {lab=VSS}
 T {PG to VDD when off} 1240 -40 0 0 0.2 0.2 {}
-T {sinks 20 uA or more
-from PG (R1)} 1310 230 0 0 0.2 0.2 {}
+T {sinks 20 uA or more from PG
+and slews it at about 0.5 V/us,
+slow enough for the trip (E8)} 1310 230 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ ren  vramp en  1k
 * Reference with IOUT1 swept
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 
 vm1    out1  sweep 0
 vsweep sweep 0     {vdd/2}
@@ -31,6 +31,7 @@ vm4 out4 load4 0
 xload2 load2 0 shim_load
 xload3 load3 0 shim_load
 xload4 load4 0 shim_load
+.include benches/regulated.spice
 
 .control
 save i(vm1) i(vm2) i(vm3) i(vm4) v(sweep) v(vramp)

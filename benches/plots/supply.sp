@@ -20,8 +20,9 @@ ren  vramp en  1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
 .include benches/outputs.spice
+.include benches/regulated.spice
 
 .control
 save i(vm1) i(vm2) i(vm3) i(vm4)
