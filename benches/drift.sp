@@ -37,7 +37,7 @@ save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 * set without a reset, because a reset restores the netlist temperature. The
 * results live in the const plot, because every transient opens a new plot.
 setplot const
-let currents = vector(12)
+let currents = vector(18)
 let alive    = 1
 let slot     = 0
 foreach celsius -40 27 105
@@ -46,11 +46,12 @@ foreach celsius -40 27 105
   let ending = 40u
 .include benches/settled.inc
   let alive = alive * running
-  let currents[slot]     = final[0]
-  let currents[slot + 1] = final[1]
-  let currents[slot + 2] = final[2]
-  let currents[slot + 3] = final[3]
-  let slot = slot + 4
+  let index = 0
+  while index < count
+    let currents[slot + index] = final[index]
+    let index = index + 1
+  end
+  let slot = slot + count
 end
 
 * ============================================================================
@@ -61,7 +62,7 @@ end
 if alive
   let index = 0
   while index < count
-    let drift = (currents[index + 8] - currents[index])/currents[index + 4]*100
+    let drift = (currents[index + 2*count] - currents[index])/currents[index + count]*100
     echo drift_pct = $&drift
     let index = index + 1
   end

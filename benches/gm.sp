@@ -19,9 +19,11 @@ ren  vramp en  1k
 * Reference and loads
 * ============================================================================
 
-* IOUT1 to IOUT3 drive the bench load. IOUT4 drives a diode sized like the
-* core's MN1, with the kit symbol's junction areas for one finger.
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 shim_bias
+* IOUT1 to IOUT3 and the regulated outputs drive the bench load. IOUT4
+* drives a diode sized like the core's MN1, with the kit symbol's junction
+* areas for one finger.
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
+.include benches/regulated.spice
 
 vm1 out1 load1 0
 vm2 out2 load2 0
@@ -69,6 +71,7 @@ let results = 0*vector(8)
 op
 let results[0] = (i(vm1) ge 1e-6) * (i(vm1) le 50e-6) * (i(vm2) ge 1e-6) * (i(vm2) le 50e-6)
 +             * (i(vm3) ge 1e-6) * (i(vm3) le 50e-6) * (i(vm4) ge 1e-6) * (i(vm4) le 50e-6)
++             * (i(vmr1) ge 1e-6) * (i(vmr1) le 50e-6) * (i(vmr2) ge 1e-6) * (i(vmr2) le 50e-6)
 let results[1] = v(load1)
 let results[2] = v(load4)
 let results[3] = i(vm1)

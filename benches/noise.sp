@@ -59,7 +59,7 @@ noise v(sense) vsup dec 20 1k 10meg
 let results[5] = onoise_total
 setplot previous
 let index = 0
-while index < count
+while index < 4
   let point = 20*index
   let error = abs(frequency[point]/(1e3*10^index) - 1)
   if error lt 1e-6
