@@ -29,11 +29,8 @@ ren  vramp en  1k
 xdut vdd 0 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 + pg pc nc ng shim_bias_split
 .include benches/outputs.spice
+.include benches/regulated.spice
 
-vmr1   irc1  loadr1 0
-vmr2   irc2  loadr2 0
-xloadr1 loadr1 0 shim_load
-xloadr2 loadr2 0 shim_load
 cloadr1 loadr1 0 {max(cload - 0.2e-12, 1e-18)}
 cloadr2 loadr2 0 {max(cload - 0.2e-12, 1e-18)}
 

@@ -7,7 +7,11 @@ drawn and extracted, with its cause and its fix. Together they are the record
 of attempts for any row of the specification that stays unmet. Every figure
 names the run that gave it. "Extracted" means shim_startup, shim_core and
 shim_cascode from their Magic layouts (capacitance only) with the schematic
-shim_outbank, and "schematic" means all four schematics.
+shim_outbank, and since the second release also the schematic shim_rcbank.
+"Schematic" means the schematics of every block. The core's own
+configuration extracts shim_core with wire resistance, and its figures are
+marked "extracted with wire resistance". "Model" marks a figure of the
+Verilog-A model with the card fitted to the extracted blocks.
 
 1 Circuit
 =========
@@ -126,6 +130,9 @@ The extracted sign-off run gives 3.55 us at ss_cold for a dip to 1.07 V
 chain rose from 0.107 uA to 0.205 uA at ff_hot and 105 C, inside the 0.3 uA
 budget.
 
+MNS was later removed, when the kick was made to release on a sense of PG
+(note 1.11).
+
 1.8 Output copies modelled apart from the drawn mirror
 ------------------------------------------------------
 
@@ -157,6 +164,135 @@ xschem does not take a net name from the lab attribute of a wire, so an
 unlabelled drawn net came out as net1 and the like, which would have broken
 probes such as xstartup.k. Every inner net that a bench or a layout names
 carries a lab_wire label.
+
+1.11 Start-up overshoot from the kick
+-------------------------------------
+
+In the first release the outputs peaked after the supply ramp at 8.5 times
+their final value at tt, 13.0 at ss_cold, 14.1 at sf_cold, 4.3 at ff_hot and
+4.0 at fs_hot, and at up to 16.1 times (sf_cold, code 10). After EN rose they
+peaked at 8.7 to 13.1 times, and they settled within 1% of final 1.5 us to
+4.0 us after the edge. These figures come from the start-up and enable
+benches on the schematic at every corner, -40 C and 105 C and the trimmed
+codes, run from the decks that `signoff sim ... --schematic` wrote.
+
+The waveforms at ss_cold show the cause. MNK (2/0.5, sinking about 350 uA
+to 440 uA) pulled PG from 1.55 V to 0.28 V in 0.3 us, while NG rose 80 ns to
+100 ns later, because the current of MPB must first charge NC and NG (the gates of
+MNC2, MN1 and the eight MN2, about 5 pF). MNS on NG released K only then,
+with PG 165 mV below its operating point of 0.445 V, so every mirror copy
+carried up to 55 uA. While the kick is on, MPA carries the kick and the core
+current together, so each copy carries (I_kick + I)/I times its final
+current.
+
+The start-up block was changed in the three recorded attempts below. Each
+ran the start-up, enable, brown-out and kick benches of the first release
+on the schematic at every corner, -40 C and 105 C and the trimmed codes,
+with the start-up subcircuit replaced in the written decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Release of K
+     - MNK
+     - Result
+   * - 1
+     - MNS on NG, as before
+     - 0.42/4
+     - Peak 1.09, but t90 up to 6.0 us (ss_cold, 105 C), settling 7.5 us
+       and a kick of only 10.0 uA to 14.1 uA against the 20 uA of
+       kick_current
+   * - 1
+     - MNS on NG, as before
+     - 0.42/2
+     - Kick 19.7 uA (ss_cold) to 27.7 uA, t90 3.9 us, peak 2.98 (ff_hot,
+       -40 C)
+   * - 1
+     - MNS of 2/2, 4/2 or 4/1 on NG
+     - 0.42/1.8
+     - Peak 3.1 to 3.2 (ff_hot, -40 C) for every MNS
+   * - 2
+     - MPS (one 18/6 finger, gate PG) against four 0.5/20 nfet in series
+       gated by PG, node S pulling K down, MNS removed
+     - 0.42/2, 0.42/1
+     - Peak 1.49 and 2.03, but brown-out recovery 21.4 us (ss_cold, dip to
+       0.9 V)
+   * - 3, kept
+     - MPS against MNR (0.5/4), a mirror of the MPU chain's current through
+       the diode MND (1/4), and the inverter MPKI and MNKI (0.5/0.5, from
+       U) driving K from S
+     - 0.42/1
+     - Peak 1.00 after the ramp and after EN, t90 at most 4.08 us
+       (ss_cold, code 10), settling at most 5.90 us, restart at most
+       3.06 us, brown-out recovery at most 4.47 us (sf_cold, 1.07 V)
+
+In attempt 1 the lag of NG alone let PG pass its operating point by 40 mV at
+ff_hot and -40 C, so the size of MNS hardly mattered. In attempt 2, after a
+dip PG sat at 0.64 V with VDD at 1.62 V, so the mirror barely conducted, but
+the PG-gated pull-down of S was off at ss_cold and -40 C. S stayed high and
+the kick never fired. In that position an nfet_01v8 of 0.42/20, 0.42/15 or
+0.6/16 also made the operating point at t = 0 fail with NaN at one corner or
+another, while 0.5/20 and 0.5/4 did not.
+
+In attempt 3 S rises only once MPS carries more than half the chain's
+current, which happens when the mirror carries about 1 uA to 2 uA, whatever
+the absolute level of PG. K then falls within tens of nanoseconds of the
+trip. Trials of the mirror ratio gave 0.43 uA of start-up block current at
+ff_hot with MND of 0.5/4, and 0.27 uA with MND of 2/4 but a brown-out
+recovery of 6.79 us (ss_cold, 1.0 V). With the kept sense, MNK of 1/1 gave
+peaks of 1.71 after the ramp and 1.82 after EN, and 2/0.5 gave 3.8.
+
+Attempt 3 has three costs. Start-up is slower (t90 at ss_cold 0.32 us before,
+4.1 us now), MPS adds one 18/6 finger to the block, and the idle current of
+the start-up block rose from 0.205 uA to 0.338 uA at ff_hot and 105 C. That
+exceeds the 0.3 uA budget of the architecture, but stays inside the 0.5 uA
+limit of startup_current. The kick now delivers 43.9 uA (ss_cold) to 59.5 uA
+with PG 0.7 V below VDD (note 3.16), and K sits far below 1 mV with the core
+running. The project rows startup_peak and restart_peak (at most 2) and
+startup_settling (at most 10 us) now run at every corner, -40 C and 105 C
+and the trimmed codes. The extracted sign-off run gives a worst
+startup_peak of 1.85, a worst restart_peak of 1.91 (both at ff_hot, code 10,
+-40 C) and a worst startup_settling of 6.66 us (ss_cold, -40 C) (`signoff
+run signoff/shim_bias.toml` at commit 8b453d8, blocks 1 to 3 extracted).
+The extracted start-up block and its wiring slow the trip, so the peaks
+are higher than the schematic's 1.00, and the restart peak keeps only
+about 4% of margin to its limit at that point.
+
+1.12 Regulated loop peaked without a capacitor on Gk
+----------------------------------------------------
+
+In the first cut of shim_rcbank nothing loaded G1 but the amplifier, the
+hold device and a wire load. The loop bench gave 17.2 dB of peaking at
+sf_cold and code 21, with a resonance near 10 MHz (rc_loop with `signoff
+sim --schematic --corner sf_cold --at code=21`, on a netlist of the same
+circuit written before the schematic was drawn). X1 follows G1 through
+MPCR1, so most of the gate capacitance of MPCR1 is bootstrapped, and the
+amplifier's unity-gain frequency fell among the poles of the folding nodes,
+the mirror and X1. MPC1, a pfet_01v8 of 5/5 from G1 to VDD (about
+0.16 pF), now sets the dominant pole. It is tied to VDD because Gk must
+follow the supply with PD. With 3/3 the loop still peaked by 2.0 dB at
+sf_cold and 2.6 dB at ff_hot. With 5/5 the response never rises above its
+100 Hz value at any corner, temperature or load (note 4.9, schematic).
+
+1.13 Regulated outputs peaked at start-up with the core
+-------------------------------------------------------
+
+With the start-up block of the first release, IRC1 and IRC2 peaked at 3.1 to
+7.6 times their final value after the supply ramp and after EN rose, against
+the limit of 2 of startup_peak (copies of the start-up and enable benches
+that load and measure all six outputs, every corner and trimmed code,
+schematic). The plain outputs of the same runs peaked at 3.6 to 11.9 times,
+and the regulated outputs never peaked higher than those. The cause is the
+kick of note 1.11, which pulled PG far below its operating point, so every
+copy of MPA carried several times its current. The regulated bank cannot
+limit a current that PG sets, so the fix is the start-up block of note 1.11.
+With it the benches measure all six outputs (note 3.14), and the extracted
+sign-off run gives a worst peak of 1.85 after the ramp and 1.91 after EN
+over all six outputs (`signoff run signoff/shim_bias.toml` at commit
+8b453d8, startup_peak and restart_peak, blocks 1 to 3 extracted).
+Those rows give the total peak only, and the share of the amplifier's own
+slewing, once PG no longer undershoots, has not been measured.
 
 2 Layout
 ========
@@ -201,16 +337,276 @@ VSS link sat 0.3 um beyond the end of the link. Netgen still matched,
 because the substrate joins the two, but sign-off reported the source of S0
 as fed only through the substrate. The link now reaches over the contact.
 
-2.6 Resistor heads counted twice with wire resistance
------------------------------------------------------
+2.6 Wire resistance of the core
+-------------------------------
 
-A trial extraction of shim_core with wire resistance ("rc") put RS about
-1 kOhm (9%) high and the core current about 5.6% low. Nearly all of it is
-about 18 Ohm at each unit-to-unit junction, in the poly contact and local
-interconnect of the resistor heads, which the kit's res_high_po model already
-holds in its head resistance. Every block is therefore extracted with
-capacitance only. A trial of shim_cascode with "rc" moved its copy error by
-less than 0.01%.
+An extraction of the first drawn core with wire resistance put RS 9.5% to
+18.8% above the capacitance-only extraction of the same layout, as listed
+below. The excess grew toward high codes, where RS holds fewer units, so the
+unit resistors were not its main source. Most of it was the return of R00
+and S0 through the local interconnect of the tap rings (the review of the
+first release, finding E1). The extraction found 574 Ohm from the foot of R00
+to the VSS pin and 4.94 kOhm from T0 to the VSS pin through a closed S0,
+against 6.3 Ohm for S0 with capacitance only. The hand calculation of the
+ring's local interconnect alone gives about 3 kOhm (note 2.7). The p+ tap
+under the interconnect, which the hand calculation leaves out, explains part
+of the gap, and the rest was not traced.
+
+The resistances below come from operating points of the extracted netlists,
+run outside sign-off at tt with 10 uA forced into S, MN2 off and the trim
+gates at 0 V or 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - RS, capacitance only
+     - RS, wire resistance, first layout
+     - RS, wire resistance, metal returns
+   * - 0
+     - 10.894 kOhm
+     - 11.924 kOhm (+9.5%)
+     - 11.227 kOhm (+3.1%)
+   * - 16
+     - 7.788 kOhm
+     - 8.712 kOhm (+11.9%)
+     - 8.040 kOhm (+3.2%)
+   * - 31
+     - 4.895 kOhm
+     - 5.815 kOhm (+18.8%)
+     - 5.071 kOhm (+3.6%)
+
+An earlier version of this note put about 18 Ohm at each unit-to-unit
+junction, in the heads of the resistors, and kept every block at
+capacitance only. The heads add far less. Between two units joined by a
+jumper the extraction puts 2.85 Ohm in 25 of the 37 jumpers and 5.26 Ohm to
+5.60 Ohm in the other 12, where Magic places a device terminal off the
+middle of its head. The kit's res_high_po model already holds the contact in
+its head resistance (345.8 Ohm·um over the width, 58.8 Ohm for a unit of
+5.73 um), so at most 1.4 Ohm to 2.8 Ohm per head is counted twice. That is
+1.5% to 2.9% of Ru, the same for every unit, so it shifts the current at
+every code alike and leaves the trim steps alone.
+
+With the returns in metal the core runs at 9.77 uA at code 16 and tt,
+against 10.01 uA from the schematic, 2.4% low, and the drain sensitivity row
+reads 0.032% to 0.077% as with capacitance only (`signoff run
+signoff/shim_core.toml`, extracted with wire resistance). The core's
+configuration therefore extracts with wire resistance.
+
+2.7 Returns of RS, S0 and MN1 in metal
+--------------------------------------
+
+In the first drawn core the foot of RS, the low side of S0 and the source of
+MN1 reached the VSS pin only through the local interconnect of the tap rings
+(0.17 um wide, no metal over it). The core trim bench (note 3.12) on that
+layout gave 9.06 uA at code 16 and tt against 10.01 uA from the schematic,
+with steps of 0.91% to 6.72%. The 16 steps that close S0 read 0.91% to
+2.41%, and 10 of them were below 1.5% (`signoff sim` of core_trim at tt,
+extracted with wire resistance).
+
+The foot of R00 is now the return head. A metal2 rise, 2 um wide over
+column 7, takes it through a via array of four by four cuts to a metal2
+trunk, 1.65 um tall, along the foot of the array. The trunk runs left to
+the VSS pin, which moved onto it in metal2, and right to a metal3 riser from
+the low strap of S0. MN1 joins the trunk by a metal3 riser from its source
+strip. The tap rings of the array and of the device band are strapped in
+metal1 with mcon strips, broken where a stub or a gate strap crosses them,
+and the bottom side of the array ring is tied to the trunk between the
+column stubs. The switch walls stay in local interconnect, because the trim
+gate straps run beside them.
+
+Each return path was calculated by hand from the drawn sizes and the sheet
+values of Magic's rules for the kit, which are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer or cut
+     - Value
+   * - li
+     - 12.8 Ohm/sq
+   * - met1, met2
+     - 0.125 Ohm/sq
+   * - met3
+     - 0.047 Ohm/sq
+   * - mcon
+     - 9.3 Ohm per cut
+   * - via1
+     - 4.5 Ohm per cut
+   * - via2
+     - 3.41 Ohm per cut
+
+The sides of a tap ring are 0.17 um of local interconnect, so one micrometre
+of ring is 75 Ohm. The returns of the first layout are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path, first layout
+     - Parts
+     - Estimate
+   * - Foot of RS to the VSS pin
+     - stub and one mcon (9.7 Ohm), 53.1 um of the ring's bottom side to
+       the link at its left end (4.0 kOhm), in parallel with about 175 um
+       round the other sides (13 kOhm)
+     - 3.1 kOhm
+   * - Low side of S0 to the VSS pin
+     - one via1 and one mcon (13.8 Ohm), then the top and bottom sides of
+       the band ring in parallel, 87.8 um each (6.6 kOhm each), partly
+       bypassed by the metal2 strap of the MN dummies
+     - 3 kOhm to 3.5 kOhm
+
+The present returns are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path, present layout
+     - Parts
+     - Estimate
+   * - Foot of RS to the foot of the rise
+     - via1 of 16 cuts (0.28 Ohm), rise of 11.4 um by 2 um (0.71 Ohm)
+     - 0.99 Ohm
+   * - Foot of the rise to the VSS pin
+     - trunk of 44.5 um by 1.65 um (3.37 Ohm), down 7.1 um by 2 um to the
+       pin (0.44 Ohm)
+     - 3.81 Ohm
+   * - Low side of S0 to the foot of the rise
+     - six strip vias of two cuts (0.38 Ohm), low strap (about 0.3 Ohm),
+       two via2 of four cuts (1.71 Ohm), riser of 26.4 um by 0.5 um
+       (2.48 Ohm), trunk of 42.6 um (3.23 Ohm)
+     - 8.1 Ohm
+   * - Source of MN1 to the trunk at x = 18.4 um
+     - one via1 on the source strip (4.5 Ohm), two via2 of four cuts
+       (1.71 Ohm), riser of 26.4 um by 0.5 um (2.48 Ohm)
+     - 8.7 Ohm
+   * - Foot of RS to the junction with MN1
+     - rise and 27.3 um of trunk (2.07 Ohm)
+     - 3.06 Ohm
+
+The core sees the difference between the two source returns. The foot of
+RS sits 3.06 Ohm above the junction with MN1 and the source of MN1 8.7 Ohm
+above it, so with equal branch currents RS acts about 5.6 Ohm smaller,
+0.07% of RS at code 16, at every code alike. The 8.1 Ohm of the S0 return
+adds to the closed S0 (6.3 Ohm), and the trim node wiring from the switch
+band to the shared columns adds about 10 Ohm to each branch. That spreads
+the code steps of RS, which are 188 Ohm to 213 Ohm with capacitance only and
+176 Ohm to 231 Ohm with wire resistance. Widening the trim node tracks from
+0.6 um to 0.8 um moved them by about 1 Ohm, so the rest sits in the switch
+fingers and the vertical drops, where Magic's single terminal point per
+finger may also add resistance that the silicon does not have.
+
+2.8 RS segments about the array centre
+--------------------------------------
+
+Bit 2 sat in column 7, 3.1 um left of the array centre, bit 1 in column 8,
+3.1 um right of it, and bit 0 in the bottom row of column 8. Columns 7 and 8
+now share their eight units as below, top row first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Column 7
+     - Column 8
+   * - 0
+     - R2
+     - R2
+   * - 1
+     - R1
+     - R0
+   * - 2
+     - R00
+     - R1
+   * - 3
+     - R2
+     - R2
+
+R2 runs from T2 at the foot of column 7 through the bottom pair, bridged
+across the gap between the columns, up to the top pair in metal3 over
+column 8, and ends on T1 at the jumper under (7,0). R1 runs from that jumper
+through (7,1), crosses to (8,2) in metal2 and ends on T0, where a bridge
+meets R00 at (7,2). The R0 unit at (8,1) is taken into the run of column 9
+between its top two units. Bit 0 is a single unit, so it can only sit on one
+of the four units next to the centre. The array still has dummy columns at
+each end and no dummy rows. The centroid of each segment is given in
+note 4.8.
+
+2.9 Switch straps shorted each switch
+-------------------------------------
+
+When the straps of the trim switches were widened from 0.5 um to 0.8 um with
+the layout script's wire procedure, each strap also grew by 0.15 um at both
+ends. The high strap that leaves each gap then reached the pad of the last
+even strip of the switch before it, and LVS found both nodes of every switch
+merged with S. The straps are now drawn with their old ends and the new
+height.
+
+2.10 Strip vias left notches in metal2
+--------------------------------------
+
+The two-cut vias on the switch strips have metal2 pads 0.76 um tall, which
+stood out of the 0.5 um straps and left notches of 0.055 um beside the gap
+wires (met2.2 in both the Magic and the KLayout deck). The switch straps are
+now 0.8 um tall (note 2.9).
+
+2.11 Single-cut vias on the trim nodes
+--------------------------------------
+
+With the returns in metal but single-cut vias on every stub, stack, drop and
+switch strip, the core trim bench gave steps of 1.67% to 4.15% over codes 0
+to 22, each step that closes S0 about 15% below its neighbours (`signoff run
+signoff/shim_core.toml`, extracted with wire resistance). Each trim node
+passed through four to six cuts of 3.41 Ohm to 4.5 Ohm. Every via on a
+current path is now one contact area that Magic fills with at least two by
+two cuts, the switch strips have two cuts each, and the trim node tracks are
+0.8 um wide. The same run now gives 1.83% to 3.88% (note 3.12).
+
+2.12 Band ring strap against the gate vias
+------------------------------------------
+
+The metal1 strap on the top side of the band ring came 0.135 um from the
+via1 pads of NG and NC over the gate rows (met1.2). The strap is broken at
+those two vias.
+
+2.13 Array loop bound taken by the trim node loop
+-------------------------------------------------
+
+The loop that ties the array ring to the trunk first ran up to a variable
+that the trim node loop above it had reused as its list of columns, so Magic
+stopped on an empty operand and wrote no GDS. The loop now takes its bound
+from the segment list.
+
+2.14 PD port of the cascode mirror
+----------------------------------
+
+The regulated bank needs the drain of MPA, so the A bus is now the sixth
+port PD of shim_cascode. The lower A bus continues in metal2 over the well
+and substrate rings to the left edge of the block, where PD is labelled.
+`signoff run signoff/shim_cascode.toml` gives 7 devices and 6 ports matched,
+a copy error of 0.001% to 0.017% and 7368.8 um² (extracted, capacitance
+only).
+
+2.15 S shorted to VSS under the MPU chain
+-----------------------------------------
+
+The first LVS of the new block found S merged with VSS. The nfets MND and
+MNR were placed under the MPU chain, and the via of MNR's drain on the S
+track touched the lower gate pad of MPU4. The kit's generator draws that pad
+in metal1 over the whole 20 um gate, 0.53 um below the channel centre, and
+the gate spine holds it at VSS. The VDD rail, and with it the chain, was
+raised by 0.6 um (ring_p of 15.2 um), which leaves 0.46 um between the pad
+and the top of the S vias. The tracks of the devices under the chain (K,
+PG, D and S) lie lowest.
+
+2.16 N-well sliver between the chain and MPS
+--------------------------------------------
+
+Both DRC decks reported an n-well spacing error (nwell.2a, and hvi.5 in
+Magic) between the chain and MPS. The n-well bridge between the two wells
+began 0.055 um above the bottom of the chain's well, so a sliver of that
+well lay 0.34 um from the well of MPS. The bridge now starts at the bottom
+edge of the chain's well.
 
 3 Benches
 =========
@@ -264,8 +660,10 @@ into its failing figure), and any current above 1 mA as garbled.
 At tt, ss_cold and sf_cold the first start-up block held K below 1 mV, and
 sign-off took such a figure in mV as a missing prefix, so a run of those
 corners reported kick_released as not measured. The start-up bench now lists
-kick_mv as printed. With the present start-up block K sits at 8.96 mV to
-10.04 mV at tt (`signoff run signoff/shim_bias.toml`, extracted).
+kick_mv as printed. With the start-up block of the first release K sat at
+8.96 mV to 10.04 mV at tt (`signoff run signoff/shim_bias.toml`, extracted).
+The start-up block of note 1.11 drives K from an inverter, which holds it far
+below 1 mV once the core runs.
 
 3.7 Loop bench lost its results between analyses
 ------------------------------------------------
@@ -314,6 +712,137 @@ script uses the noenhanced option and doubles quotes in titles. It first
 expected five columns from wrdata, which with wr_singlescale writes the
 time column and one column for each of the five vectors, so it refused the
 start-up and brown-out data until it expected six.
+
+3.12 Core trim bench and the top trim steps
+-------------------------------------------
+
+The core_trim bench closes shim_core with two pfet_01v8 of 40/4 (two
+fingers), a diode on PC and a copy into NC, and sets the trim pins from one
+parameter. It steps the code from 0 to 31 with alterparam and reset inside
+one ngspice process, starts each operating point from the running state
+with nodesets, and destroys each plot after reading it, so that a failed
+operating point leaves zero in its slot. It prints the step of each code
+step and the currents at codes 0, 16 and 31, and prints its failing values
+when either branch leaves 1 uA to 50 uA at any code. An open mirror output
+gave the failing values at tt.
+
+Over codes 8 to 22 the bench gives 2.39% to 3.55% at tt on the schematic,
+against 2.37% to 3.64% from the trim sweep of the whole reference (note
+1.3). Above code 22 the steps follow R0 = 25 Ru and the core's law of about
+RS^-1.19, so the last step, from 26 Ru to 25 Ru, reads 4.74% to 4.98% on
+the schematic, and the top steps reach 4.99% on the schematic and 5.36%
+extracted with wire resistance. A limit of 4.5% on every step therefore
+cannot hold at codes 27 to 31 with the present R0, whatever the layout, and
+a larger R0 would move code 16 away from 10 uA. The trim_step row holds every
+step from code 0 to code 22, which contains the trim window of codes 8 to 22
+in the architecture, section 5.3. The steps above code 22 form the stretch
+row trim_step_top, which is printed and gates nothing. A row for it in
+signoff/pending was tried and refused, because sign-off counts a missed
+stretch row as nothing failing and asks for the pending row to be removed
+(`signoff run signoff/shim_core.toml --only spec`). The miss is therefore
+stated in the README and the datasheet instead.
+
+The figures of the core alone are below (`signoff run
+signoff/shim_core.toml`, extracted with wire resistance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps, codes 0 to 22
+     - Steps, codes 22 to 31
+     - Codes 0, 16 and 31
+     - Drain sensitivity
+   * - tt
+     - 1.86% to 3.78%
+     - 3.50% to 5.17%
+     - 6.60, 9.77, 17.28 uA
+     - 0.042%
+   * - ss_cold
+     - 1.88% to 3.72%
+     - 3.48% to 5.03%
+     - 4.68, 6.93, 12.17 uA
+     - 0.032%
+   * - ff_hot
+     - 1.83% to 3.87%
+     - 3.50% to 5.35%
+     - 9.45, 14.05, 25.15 uA
+     - 0.075%
+   * - sf_cold
+     - 1.88% to 3.72%
+     - 3.49% to 5.00%
+     - 4.69, 6.93, 12.16 uA
+     - 0.032%
+   * - fs_hot
+     - 1.83% to 3.88%
+     - 3.51% to 5.36%
+     - 9.45, 14.07, 25.21 uA
+     - 0.077%
+
+On the schematic the same bench gives 2.02% to 4.99% over all 31 steps and
+10.01 uA at code 16 and tt. Extracted with capacitance only it gives 2.03%
+to 3.63% over codes 0 to 22, 3.53% to 5.01% above, and 10.01 uA at code 16
+and tt (`signoff sim` of core_trim). The same sign-off run ends in SIGNOFF
+PASS, with 73 devices and 9 ports matched in LVS, the planted fault
+rs_contact_missing caught by LVS and 6187.1 um² against 10,000 um².
+
+3.13 Trim procedure took odd rows and ties
+------------------------------------------
+
+The trim procedure checked the target only against the lowest and the
+highest current of the sweep and took the nearest code with a strict
+comparison. One odd row could therefore win, falling and bit-reversed sweeps
+passed, and a tie decided by rounding (9.7 uA against 10.3 uA, offsets of
+3.000000000000005e-7 and 2.999999999999988e-7) went to the upper code
+against the documented rule. The procedure now refuses a sweep with any
+current outside the running window of 1 uA to 50 uA and a sweep that does
+not rise at every code step, both with the error code SHIM TRIM SWEEP. It
+counts offsets within 1e-6 % of the target as a tie, which the lower code
+wins, and it checks that the chosen code's neighbours bracket the target, a
+guard that every rising sweep passes. The trim bench turns every SHIM TRIM
+error into its failing figure.
+
+The new tcltest cases read sweeps typed out by tests/cases/trim_cases.tcl:
+trim-dead-code (12 uA to 18 uA with code 0 at 1 pA), trim-runaway-code (1 uA
+to 4 uA with code 31 at 420 uA), trim-glitch (a 6% sweep whose code 25
+reads exactly 10 uA), trim-falling, trim-bit-reversed (the bus in reverse
+bit order) and trim-tie-rounded (9.7 uA at code 16 and 10.3 uA at code 17,
+which picks 16). trim-window-edges and trim-equal-neighbours cover the
+window's own ends and a flat code step. The case for 1 mA now expects the
+window's refusal, and the exact tie moved inside the window (2.5 uA plus
+0.5 uA per code, target 10.25 uA, code 15). The unit tests give 165 passed
+and none failed (`tclsh tests/all.tcl`, the unit target).
+
+3.14 Benches blind to the regulated outputs
+-------------------------------------------
+
+Every bench behind a locked figure loaded and measured IOUT1 to IOUT4 only,
+so the binding rows could not see IRC1 and IRC2. The benches now take their
+list of output ammeters from the ngspice list variable meters (in
+settled.inc, rise.inc and overshoot.inc) and load IRC1 and IRC2 through
+benches/regulated.spice, with ammeters vmr1 and vmr2 and an nfet_01v8 diode
+of 2/1 with 0.2 pF on each. The compliance bench runs six copies, one for
+each swept output. The mismatch bench prints as spread_pct the larger of the
+spread within IOUT1 to IOUT4 and the spread within IRC1 and IRC2. The trim
+bench averages all six outputs in its code sweep, and its judge names each
+output in its reasons. The trim and model benches list shim_rcbank among
+their cells, so that the top level's netlist is complete.
+
+3.15 Headroom bench probed a renamed net
+----------------------------------------
+
+The headroom bench read v(xdut.xsplit.xcascode.a), the inner net of MPA's
+drain. That net became the port PD (note 2.14), so the bench would have
+stopped on a missing vector. It now probes PD.
+
+3.16 Kick current read where the sense releases the kick
+--------------------------------------------------------
+
+The kick bench held PG 1 V below VDD with NG at VSS. With the start-up block
+of note 1.11 the mirror already carries more than its final current there at
+ff_hot and 105 C, so the PG sense rightly stops the kick. The bench now
+holds PG 0.7 V below VDD, where no mirror device conducts at any corner. The
+limit of kick_current (at least 20 uA) is unchanged.
 
 4 Runs
 ======
@@ -547,7 +1076,335 @@ temperature, which the specification does not bind.
 The model's compliance is its fitted output slope, and its line is one
 slope for every code, so those two columns repeat what the fit measured at
 code 16 and say nothing new about other codes. The transistors give
-compliance and line at the ends of the code range in section 4.3.
+compliance and line at the ends of the code range in section 4.3. These
+figures come from the model before notes 5.5 to 5.10, and `make grid` has
+not been run again with the present model.
+
+4.7 Model beyond its fit
+------------------------
+
+The two steps of `make model-checks` were run on their own, so that the
+shared netlists and layouts were not rebuilt. `signoff sim
+signoff/shim_bias.toml model -j 2 --samples 0 --out build/model_checks/fit`
+fitted the model at every corner (extracted), and `tclsh scripts/grid.tcl
+--checks build/model_checks/fit/spec/model build/model_checks` ran the
+model and the transistors of the same run folders. Every transistor figure
+below is extracted, and every model figure uses the card fitted to the
+extracted blocks.
+
+Below the supply range, output 1 on its load at the corner's temperature
+gives the currents below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors at 1.45 V, 1.30 V, 1.00 V
+     - Model at 1.45 V, 1.30 V, 1.00 V
+     - Error
+   * - tt, 27 C
+     - 0
+     - 6.757, 6.663, 1.401 uA
+     - 6.758, 6.657, 1.333 uA
+     - +0.02%, -0.09%, -4.9%
+   * - tt, 27 C
+     - 16
+     - 9.991, 9.110, 1.492 uA
+     - 9.982, 9.199, 1.535 uA
+     - -0.08%, +0.97%, +2.9%
+   * - tt, 27 C
+     - 31
+     - 16.477, 11.458, 1.588 uA
+     - 16.445, 11.412, 1.739 uA
+     - -0.19%, -0.40%, +9.6%
+   * - ss_cold, -40 C
+     - 0
+     - 4.787, 4.286, 0.1305 uA
+     - 4.791, 4.285, 0.0803 uA
+     - +0.07%, -0.03%, -38%
+   * - ss_cold, -40 C
+     - 16
+     - 7.056, 5.259, 0.1318 uA
+     - 7.047, 5.337, 0.1183 uA
+     - -0.14%, +1.48%, -10%
+   * - ss_cold, -40 C
+     - 31
+     - 11.190, 6.254, 0.1331 uA
+     - 11.186, 6.250, 0.2072 uA
+     - -0.04%, -0.06%, +56%
+
+The model therefore holds the transistors within 1.5% down to 1.30 V and
+within a factor of 2 at 1.00 V, where they carry 0.13 uA to 1.6 uA. The
+check below 1.62 V ran at tt and ss_cold only.
+
+Near the rail, output 1 sits at VDD - 0.15 V and output 2 at VDD - 0.05 V,
+at codes 0, 16, 29 and 31, at 1.62 V and 1.98 V and at the corner's
+temperature. Codes 16 and 29 and both supplies lie outside the fit. The
+worst difference of model over transistors at each corner is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD - 0.15 V
+     - VDD - 0.05 V
+   * - tt, 27 C
+     - +0.14% (code 31, 1.62 V)
+     - -0.82% (code 16, 1.62 V)
+   * - ss_cold, -40 C
+     - -0.21% (code 16, 1.62 V)
+     - -0.65% (code 16, 1.62 V)
+   * - ff_hot, 105 C
+     - +0.19% (code 31, 1.62 V)
+     - -0.88% (code 16, 1.62 V)
+   * - sf_cold, -40 C
+     - +0.36% (code 31, 1.62 V)
+     - -0.67% (code 29, 1.98 V)
+   * - fs_hot, 105 C
+     - -0.16% (code 29, 1.98 V)
+     - -0.90% (code 16, 1.62 V)
+
+A .dc sweep of the model alone from 0 V to 1.98 V of supply in 10 mV steps
+ran at codes 0, 16 and 31, with output 1 held at 0 V, output 2 at 1.98 V
+(above the rail for the whole sweep), output 3 on its load and output 4 tied
+to VDD. No output current was negative at any point, and the smallest was
++1.5e-28 A (sf_cold, output 2 at 0 V of supply). At 0.5 V output 1 carries
+0.75 pA (sf_cold) to 29 nA (fs_hot) at code 16.
+
+A transient of the model alone stepped the code through 29, 16, 31 and 0 in
+16 us windows, with the trim bits on 100 ns edges through 1 kOhm, the
+outputs on their loads and a maximum step of 20 ns. It ran to the end at
+every corner with no transient error. Output 1 at the end of each window is
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 29
+     - Code 16
+     - Code 31
+     - Code 0
+   * - tt, 27 C
+     - 16.084 uA
+     - 10.013 uA
+     - 17.691 uA
+     - 6.767 uA
+   * - ss_cold, -40 C
+     - 11.338 uA
+     - 7.083 uA
+     - 12.461 uA
+     - 4.799 uA
+   * - ff_hot, 105 C
+     - 23.395 uA
+     - 14.448 uA
+     - 25.776 uA
+     - 9.712 uA
+   * - sf_cold, -40 C
+     - 11.336 uA
+     - 7.088 uA
+     - 12.456 uA
+     - 4.805 uA
+   * - fs_hot, 105 C
+     - 23.453 uA
+     - 14.464 uA
+     - 25.849 uA
+     - 9.714 uA
+
+In the same fit run model_agreement stays met, at 0.284% (tt), 0.210%
+(ss_cold), 0.498% (ff_hot), 0.169% (sf_cold) and 0.505% (fs_hot), the worst
+at code 15, 1.62 V and IOUT3 at tt, ff_hot and fs_hot. The model bench still
+starts five ngspice processes, and at tt on the same netlists it took
+52.6 s against 44.9 s for the bench of the first release. None of these
+figures comes from `signoff run`.
+
+4.8 Centroids of the RS segments
+--------------------------------
+
+`make centroids` prints each segment's centroid from the unit positions in
+the GDS of shim_core, where Magic keeps each unit's instance name and the
+layout script names it after its segment. It refuses a segment whose unit
+count differs from the schematic. The offsets from the array centre
+(x = 50.440 um, y = 44.400 um) are given below, now and, computed from the
+same geometry, for the first layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Units
+     - Offset now, x and y
+     - Offset before, x and y
+   * - R0
+     - 25
+     - +0.124 um, +0.137 um
+     - +0.124 um, +0.410 um
+   * - R4 (bit 4)
+     - 16
+     - 0, 0
+     - 0, 0
+   * - R3 (bit 3)
+     - 8
+     - 0, 0
+     - 0, 0
+   * - R2 (bit 2)
+     - 4
+     - 0, 0
+     - -3.105 um, 0
+   * - R1 (bit 1)
+     - 2
+     - 0, 0
+     - +3.105 um, 0
+   * - R00 (bit 0)
+     - 1
+     - -3.105 um, -3.415 um
+     - +3.105 um, -10.245 um
+
+Every segment but R00 now sits about the centre. R00 sits on a unit next to
+the centre, and the array has dummy columns only, with no dummy rows.
+
+4.9 Regulated bank on the schematic
+-----------------------------------
+
+shim_rcbank is not drawn yet, so every figure here comes from the
+schematics of all five blocks, with the top level holding shim_rcbank
+between PG, PC, PD, NG and NC and 50 fF of estimated wire load on PD. The
+rows ran from a scratch sign-off configuration with `signoff sim ...
+--schematic -j 2`, at code 16 at every corner and at the trimmed codes, each
+at -40 C and 105 C, and rc_loop with 0.2 pF and 10 pF. The worst figure of
+each corner over both temperatures, both outputs and both loads is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - rc_compliance
+     - rc_loop_peaking
+     - rc_release
+     - IRC resistance
+     - IOUT1 resistance
+   * - tt
+     - 16
+     - 1.07e-5 %
+     - 0 dB
+     - 2.47 us
+     - 704 GOhm
+     - 0.196 GOhm
+   * - ss_cold
+     - 16
+     - 1.63e-5 %
+     - 0 dB
+     - 2.75 us
+     - 464 GOhm
+     - 0.209 GOhm
+   * - ss_cold
+     - 21
+     - 1.41e-5 %
+     - 0 dB
+     - 2.47 us
+     - 456 GOhm
+     - 0.197 GOhm
+   * - ff_hot
+     - 16
+     - 7.91e-6 %
+     - 0 dB
+     - 2.18 us
+     - 903 GOhm
+     - 0.177 GOhm
+   * - ff_hot
+     - 10
+     - 1.00e-5 %
+     - 0 dB
+     - 2.45 us
+     - 855 GOhm
+     - 0.186 GOhm
+   * - sf_cold
+     - 16
+     - 1.19e-5 %
+     - 0 dB
+     - 2.75 us
+     - 635 GOhm
+     - 0.194 GOhm
+   * - sf_cold
+     - 21
+     - 1.12e-5 %
+     - 0 dB
+     - 2.49 us
+     - 575 GOhm
+     - 0.187 GOhm
+   * - fs_hot
+     - 16
+     - 1.15e-5 %
+     - 0 dB
+     - 2.18 us
+     - 623 GOhm
+     - 0.189 GOhm
+   * - fs_hot
+     - 10
+     - 1.48e-5 %
+     - 0 dB
+     - 2.44 us
+     - 571 GOhm
+     - 0.201 GOhm
+
+The limits are 0.01%, 1 dB and 10 us, and the resistance is reported
+against a stretch target of 10 GOhm. At sf_cold and code 21 the core runs at
+8.23 uA, X1 sits 70 uV above PD (1.3967 V), G1 sits at 0.331 V and the
+amplifier draws 0.82 uA. The tightest device there is MNK1A, 0.115 V above
+its saturation voltage, and at ff_hot and code 10 it is MNM1A, 0.156 V
+above (on a netlist of the same circuit written before the schematic was
+drawn). The release time is set by the core, not by the amplifier. X1 is back
+at PD within 0.6 us of the release, but PD itself has moved, and the current
+then settles on the core loop.
+
+Copies of the locked benches that load and measure all six outputs gave
+the figures below, with the start-up block of the first release (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - typical_output, tt, code 16
+     - 10.020 uA to 10.021 uA
+     - 9.7 uA to 10.3 uA
+   * - startup_time, every corner and code
+     - 0.743 us (ss_cold, code 16)
+     - 10 us
+   * - enable_restart, every corner and code
+     - 1.297 us (ss_cold, code 16)
+     - 10 us
+   * - output_mismatch, IRC1 against IRC2, 40 samples at tt
+     - 0.81%
+     - 1.5%
+   * - supply_power, tt, 1.8 V
+     - 148.1 uW
+     - 230 uW
+   * - brownout_recovery, ss_cold and sf_cold
+     - 4.95 us (ss_cold, 1.07 V)
+     - 10 us
+   * - startup_peak, IRC1 and IRC2
+     - 3.1 to 7.6 times final
+     - 2
+
+The brown-out copy ran ten of the fifteen dip depths of its row (0 V, 0.6 V,
+0.9 V, 0.95 V, 1.0 V, 1.05 V, 1.07 V, 1.1 V, 1.2 V and 1.5 V). Line
+regulation, drift, supply rejection and noise of IRC1 and IRC2, the
+compliance of the plain outputs with the bank in place and the 40-sample
+start-up set were not run. The startup_peak figure is the subject of
+note 1.13.
+
+The planted fault rc_inputs_swapped swaps the inputs of the first
+amplifier. On the patched schematic rc_compliance read 99.996% to 100% at
+every corner at -40 C and 105 C, against its 0.01% (`signoff sim ...
+rc_compliance --schematic --at code=16 --at temp=-40,105`). The operating
+point can settle on the unstable balance of the positive loop at VDD/2, so
+the failure shows mostly as IRC1 collapsing within the sweep. In a
+transient X1 and G1 run up to VDD and IRC1 stays near 0.1 nA.
 
 5 Model
 =======
@@ -584,3 +1441,89 @@ x = sqrt(IC).
 The first fit deck gave each meas the name that it then echoed, and ngspice
 prints a meas result with its window ("name = value from= to="), which the
 figure reader refused as garbled. The meas results now carry an m prefix.
+
+5.5 Model kept its full current below the supply range
+------------------------------------------------------
+
+The model scaled its outputs by a line slope alone, so it gave 10.0 uA at
+1.30 V where the transistors give 9.11 uA (tt, code 16), and it still
+sourced current at 0.5 V. No factor of the supply alone can follow the
+transistors, because the supply at which they start to fall moves with the
+current. In transistor windows at tt and 27 C (schematic, runs outside
+sign-off) code 0 (6.77 uA) fell to 99% of its flat value at 1.318 V and
+code 31 (17.69 uA) already at 1.584 V. A smooth minimum of the core current
+and a supply-limited current of EKV form was tried first. Fitted to those
+windows it was 0.3% to 1.1% low at 1.62 V and erred by -7.8% to +7.1%
+between 1.0 V and 1.5 V, because its corner is too soft at the top.
+
+The outputs now follow a ramp in the supply that starts at
+v_floor + r_floor I, reaches full current over v_ramp + r_ramp I, has a
+sharp corner at the top and an exponential tail at the bottom. The model
+bench fits the four parameters at each fit temperature from two supplies at
+code 0 and two at code 31, chosen for each temperature so that every point
+lies on the ramp at all five corners. Each pair gives the start and span of
+its code in closed form, and the two codes give the four parameters. A
+point on the flat top or below the ramp fails the fit with the bench's
+failing value. At 1.30 V and code 16 the model now gives 9.20 uA for the
+transistors' 9.11 uA at tt and 5.34 uA for 5.26 uA at ss_cold (note 4.7).
+
+5.6 Output above the rail sank current
+--------------------------------------
+
+The knee was tanh(h / v_knee) of the headroom h, which turns negative once
+an output sits above VDD, so near 0 V of supply the model sank current from
+an output into its load. The headroom is now rounded over 2 mV before the
+knee takes it, and the floor's ramp never reaches zero, so every output of
+the model is positive at any supply and output voltage. The model's supply
+sweep from 0 V gave no output current below +1.5e-28 A (note 4.7).
+
+5.7 Floor windows too short when cold
+-------------------------------------
+
+With floor windows of 6 us, output 1 still moved by 0.90% at code 0, 1.2 V
+and -40 C (tt, schematic), and the bench refused the fit. The floor windows
+now last 10 us.
+
+5.8 Knee fitted at one point
+----------------------------
+
+The knee scale was read at 0.1 V of headroom at 27 C and code 16 and used
+at every code and temperature. In transistor windows (schematic, runs
+outside sign-off at tt and 27 C, ss_cold and -40 C, ff_hot and 105 C) the
+tanh scale read at 0.1 V ran from 47.2 mV at ss_cold and code 0 to 79.4 mV
+at ff_hot and code 31. The tanh form also falls too fast below the knee and
+rises too fast above it. Even at the code and temperature of its own fit
+(ss_cold, code 0) it gave -6.6% at 0.05 V and +0.5% at 0.15 V.
+
+The knee is now x / (1 + x^n)^(1/n) with x = h / v_k, whose tail above the
+knee is algebraic. Its sharpness n came out between 2.93 and 3.29 at every
+corner and code of those windows, and it held them within 1.5% from 0.05 V
+to 0.3 V of headroom and ran 5% to 7% low at 0.025 V. In the fit's code
+windows output 1 sits at VDD - 0.05 V and output 2 at VDD - 0.15 V, while
+outputs 3 and 4 give the flat current. Each fit temperature then gives n
+and a scale at codes 0 and 31, and the scale follows
+v_knee (I / 10 uA)^knee_exp between them. The code windows lengthened from
+10 us to 16 us, and no window was added.
+
+5.9 Output slope shared with the knee's tail
+--------------------------------------------
+
+Once the knee's tail reached 3.3e-4 of the current at 0.6 V of headroom, the
+output slope read from 0.2 V and VDD - 0.6 V counted that tail twice. The
+bench now reads the slope, takes the knee's share out of both ends and reads
+it again, so lambda fell from 4.49e-4 /V to 2.11e-4 /V at tt (fit to the
+extracted blocks).
+
+5.10 Model transient stopped on trim code steps
+-----------------------------------------------
+
+The core law had no time in it, and the trim pins switched within 20 mV
+about VDD/2, so a code step moved the RS unit count in about a nanosecond.
+With several bits on one 100 ns edge through 1 kOhm (codes 29 to 16), the
+model stopped with "timestep too small" at 5.05 us on the node of the first
+output, with every corner's card at -40 C, 27 C and 105 C (model runs
+outside sign-off, cards fitted to the schematic). A logic width of 0.1 V
+alone moved the failure to the step from 31 to 0 at 15.05 us, on the core
+node. The core law now settles over tau_core = 20 ns through a ddt term on
+the core node, which leaves its operating point unchanged, and the logic
+width of 0.1 V was kept. Both code steps now run at every corner (note 4.7).

@@ -1,92 +1,124 @@
 # shim-bias
 
 shim-bias is a 10 uA constant-gm current reference with four wide-swing
-cascoded PMOS outputs on SKY130 (sky130A). It biases the analog front end of
+cascoded PMOS outputs and two regulated-cascode PMOS outputs on SKY130
+(sky130A). It biases the analog front end of
 an optical-link receiver and runs from 1.62 V to 1.98 V over -40 C to 105 C.
 An NMOS beta multiplier sets the current through a trimmed res_high_po source
 resistor, and its PMOS mirror is a wide-swing cascode whose gates are biased
-through a resistor in the input branch. A kick circuit starts the core and
-restarts it after a supply dip, and an enable pin shuts it down and restarts
-it. The leaf blocks are xschem schematics and the top level is hand-written
-SPICE. The start-up block, the core and the cascode mirror are drawn in
-Magic, and sign-off simulates their extracted netlists with the schematic
-output bank.
+through a resistor in the input branch. The two regulated outputs hold the
+drain of each copy at the drain of the input mirror device (PD) with a
+folded-cascode error amplifier, for loads that need a higher output
+resistance. A kick circuit starts the core and restarts it after a supply
+dip, and it stops as soon as a sense of PG sees the mirror conduct, so PG is
+not driven past its operating point. An enable pin shuts the reference down
+and restarts it. The leaf blocks are xschem schematics and the top level is
+hand-written SPICE. The start-up block, the core and the cascode mirror are
+drawn in Magic, and sign-off simulates their extracted netlists with the
+schematic output bank and the schematic regulated bank.
 
 ## 1 Block diagram
 
-The four leaf blocks are wired as shown below.
+The five leaf blocks are wired as shown below.
 
 ```
- VDD ──┬──────────────┬──────────────────────────┬──────────────────
+ VDD ──┬──────────────┬──────────────────────────┬──────────────────────────
        │              │ shim_cascode             │ shim_outbank
        │              │ MPA  MPB   360/6         │ MPO1..4   360/6
        │              │ MPCA MPCB  120/0.5       │ MPCO1..4  120/0.5
- EN ── shim_startup   │ RC (12 k) from PG to PC  │     │
-       MPU  MNK ─► PG │      │PC      │NC        │  IOUT1..4 ─► loads
-       MNS ◄─ NG      │ shim_core
-       EN switches    │ MNC2 (gate NC)  RN (16 k) from NC to NG
-                      │ MN2 (8 x MN1)   MN1 (diode, NG)
+ EN ── shim_startup   │ RC (12 k) from PG to PC  │   IOUT1..4 ─► loads
+       MPU  MNK ─► PG │ PD, the drain of MPA     │
+       MPS ◄─ PG      │      │PC      │NC        │ shim_rcbank
+       EN switches    │ shim_core                │ MPR1, MPR2   360/6
+                      │ MNC2 (gate NC)           │ MPCR1, MPCR2 240/0.5
+                      │ RN (16 k) from NC to NG  │ AR1, AR2 hold X1, X2 at PD
+                      │ MN2 (8 x MN1)            │   IRC1, IRC2 ─► loads
+                      │ MN1 (diode, NG)          │
                       │ RS = 25 Ru + 16, 8, 4, 2, 1 Ru ◄── TRIM4..0
- VSS ──┴──────────────┴──────────────────────────────────────────────
+ VSS ──┴──────────────┴──────────────────────────┴──────────────────────────
 ```
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/shim_bias.toml`, in
-which shim_startup, shim_core and shim_cascode are extracted from their
-layouts (capacitance only) and shim_outbank, which the specification keeps
-as a schematic, is simulated from its schematic. Sign-off reports such a
-figure as "on the schematic" whenever one block is a schematic, so the
-netlist column states what was simulated. Worst means the worst value over
-the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), any listed points
-and the rows that repeat a row at the trimmed code.
+The figures below come from one `signoff run signoff/shim_bias.toml` at
+commit 8b453d8, in which shim_startup, shim_core and shim_cascode are
+extracted from their layouts (capacitance only) and shim_outbank, which the
+specification keeps as a schematic, and shim_rcbank, which is not drawn
+yet, are simulated from their schematics. Sign-off reports such a figure as
+"on the schematic" whenever one block is a schematic, so the netlist column
+states what was simulated. Worst means the worst value over the five
+corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), any listed points and the
+rows that repeat a row at the trimmed code, and over all six outputs.
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
 | typical_output | 9.7 uA to 10.3 uA | 10.02 uA | tt | blocks 1 to 3 extracted | signoff run |
 | trimmed_accuracy | 4% | 1.45% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 extracted | signoff run |
-| output_compliance | 1.5% | 0.046% | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| line_regulation | 2% | 0.147% | ss_cold, code 21, -40 C | blocks 1 to 3 extracted | signoff run |
-| startup_time | 10 us | 0.395 us | ss_cold, code 21 | blocks 1 to 3 extracted | signoff run |
-| startup_time_mismatch | 10 us | 0.267 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
-| startup_current | 0.5 uA | 0.205 uA | ff_hot, 105 C | blocks 1 to 3 extracted | signoff run |
-| output_mismatch | 1.5% at 3 sigma | 0.997% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
-| supply_power | 230 uW | 108.4 uW | tt | blocks 1 to 3 extracted | signoff run |
-| enable_restart | 10 us | 1.056 us | ss_cold | blocks 1 to 3 extracted | signoff run |
-| shutdown_output | 0.1 uA | 0.00026 uA | fs_hot | blocks 1 to 3 extracted | signoff run |
-| model_agreement | 2% | 0.526% | fs_hot, code 15, 1.62 V | model against blocks 1 to 3 extracted | signoff run |
-| kick_released (project row) | 50 mV | 16.3 mV | fs_hot, -40 C | blocks 1 to 3 extracted | signoff run |
-| brownout_recovery (project row) | 10 us | 3.55 us | ss_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
+| output_compliance | 1.5% | 0.049% | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| line_regulation | 2% | 0.155% | fs_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| startup_time | 10 us | 4.50 us | ss_cold | blocks 1 to 3 extracted | signoff run |
+| startup_time_mismatch | 10 us | 4.21 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
+| startup_current | 0.5 uA | 0.339 uA | ff_hot, 105 C | blocks 1 to 3 extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 1.09% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
+| supply_power | 230 uW | 148.2 uW | tt | blocks 1 to 3 extracted | signoff run |
+| enable_restart | 10 us | 3.08 us | ss_cold | blocks 1 to 3 extracted | signoff run |
+| shutdown_output | 0.1 uA | 0.00047 uA | fs_hot | blocks 1 to 3 extracted | signoff run |
+| model_agreement | 2% | 0.508% | fs_hot, code 15, 1.62 V | model against blocks 1 to 3 extracted | signoff run |
+| kick_released (project row) | 50 mV | 0.00003 mV | fs_hot, 105 C | blocks 1 to 3 extracted | signoff run |
+| brownout_recovery (project row) | 10 us | 6.29 us | sf_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
 | loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| untrimmed_output (reported) | none | 7.09 uA to 14.46 uA | sf_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
-| temperature_drift (reported) | none | 39.1% to 39.3% | every corner | blocks 1 to 3 extracted | signoff run |
+| startup_peak (project row) | 2 | 1.85 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| restart_peak (project row) | 2 | 1.91 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| startup_settling (project row) | 10 us | 6.66 us | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
+| rc_compliance (project row) | 0.01% | 0.000016% | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
+| rc_loop_peaking (project row) | 1 dB | 0 dB | every corner, 0.2 pF and 10 pF | blocks 1 to 3 extracted | signoff run |
+| rc_release (project row) | 10 us | 2.79 us | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
+| rc_output_resistance (reported) | none | 460 GOhm to 1,402 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
+| plain_output_resistance (reported) | none | 0.177 GOhm to 0.215 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
+| supply_power_corners (reported) | none | 94.4 uW to 235.3 uW | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
+| untrimmed_output (reported) | none | 7.09 uA to 14.46 uA | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
+| temperature_drift (reported) | none | 39.1% to 39.3% | every corner | blocks 1 to 3 extracted | signoff sim, commit a734c4c |
 | input_branch_slack (reported) | none | 106.7 mV | sf_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 extracted | signoff run |
+
+The supply power at ff_hot and fs_hot (1.98 V, 105 C, untrimmed code 16,
+where each output carries 14.5 uA) is above 230 uW. The specification
+binds supply power at typical only, so those corners are reported.
 
 Each drawn block also has a configuration of its own, which checks its DRC in
 the kit's KLayout deck and in Magic's full rules, its LVS against the
-schematic and one row of its own on its extracted netlist. The figures below
-come from `signoff run signoff/CELL.toml` for each block, all with SIGNOFF
-PASS.
+schematic and its own rows on its extracted netlist. The core's
+configuration extracts it with wire resistance, so that the returns of RS,
+S0 and MN1 are seen. The figures below come from `signoff run
+signoff/CELL.toml` for each block at commit 8b453d8, all with SIGNOFF PASS.
 
 | Block | Area | Budget | Block row | Worst |
 |---|---|---|---|---|
-| shim_startup | 482 um² | 1,500 um² | kick_current, at least 20 uA | 357 uA at ss_cold |
-| shim_core | 6,177 um² | 10,000 um² | drain_sensitivity, at most 1% | 0.077% at fs_hot |
+| shim_startup | 933 um² | 1,500 um² | kick_current, at least 20 uA | 45.0 uA at ss_cold |
+| shim_core | 6,187 um² | 10,000 um² | drain_sensitivity, at most 1% | 0.077% at fs_hot |
+| shim_core | | | trim_step, codes 0 to 22, 1.5% to 4.5% | 1.83% to 3.88% |
 | shim_cascode | 7,369 um² | 9,000 um² | copy_error, at most 1.5% | 0.017% at sf_cold |
+
+The steps of the core's current from code 22 to code 31 are reported and
+not gated. They reach 5.36% at fs_hot, against the 4.5% of trim_step,
+because RS = 25 Ru + (31 - code) Ru puts the top steps at 4.7% to 5.0%
+even on the schematic.
 
 The reported rows for a receiver designer (output noise, supply rejection
 against frequency, supply current when shut down and the transconductance
-of a load) are in doc/datasheet.rst, section 4, from the same run.
+of a load) are in doc/datasheet.rst, section 4.
 
 The planted faults are caught. The kick gate tied to VSS fails startup_time
-in shim_bias.toml. The 16-unit RS segment drawn with 8 units, in schematic
-and layout alike, fails model_agreement, because the model's unit count
-against code is the drawn one and no fit reaches the slipped currents. An RS
-segment contact left out of the core's layout fails the LVS of shim_core.
-signoff/pending lists every row and part that is not met or not built yet,
-and CI prints it. The ends of the trim range and
-the crossing corners were run outside CI (`make range-ends`, `make
-crossings`), and doc/design_notes.rst records their figures.
+in shim_bias.toml. The amplifier inputs of IRC1 swapped fail rc_compliance.
+The 16-unit RS segment drawn with 8 units, in schematic and layout alike,
+fails model_agreement, because the model's unit count against code is the
+drawn one and no fit reaches the slipped currents. An RS segment contact
+left out of the core's layout fails the LVS of shim_core. signoff/pending
+lists every row and part that is not met or not built yet, and CI prints
+it. The NMOS sink bank of the specification's later step is not built yet
+and stands there. The ends of the trim range and the crossing corners were
+run outside CI for the first release (`make range-ends`, `make crossings`),
+and doc/design_notes.rst records their figures. They have not been run again
+with the regulated bank and the new start-up block.
 
 ## 3 Layout
 
@@ -95,8 +127,8 @@ in batch into build/layout/. The matching is listed below.
 
 | Block | Matching |
 |---|---|
-| shim_startup | Every device in its own guard ring, MPU as four 0.42/20 strips joined end to end |
-| shim_core | MN1 in the middle of the eight MN2 copies with a dummy at each end, RS as 16 columns of four units with the segments interdigitated about the centre and a dummy column at each end, RN as two strips between dummies |
+| shim_startup | Every device in its own guard ring, MPU as four 0.42/20 strips joined end to end, MPS (one 18/6 finger of the mirror device) beside the chain |
+| shim_core | MN1 in the middle of the eight MN2 copies with a dummy at each end, RS as 16 columns of four units with a dummy column at each end, RN as two strips between dummies. The segments of bits 4 to 1 and R0 have their centroids at the array's centre; bit 0 is a single unit next to it. The array has no dummy rows. Every return of RS, S0 and MN1 runs in metal to one metal2 trunk at the VSS pin |
 | shim_cascode | MPA and MPB as two rows of two-finger units in the order A B A B over B A B A, with a dummy finger at each row end, MPCA and MPCB each in a well tied to its source, RC as three strips |
 
 The layout pictures in doc/plots/ are generated from the layouts by `make
@@ -116,6 +148,7 @@ the start-up and loop benches can measure and inject there.
 | EN | input, VDD domain | High runs the reference, low shuts it down |
 | TRIM4 to TRIM0 | input, VDD domain | Trim code 0 to 31, default 16. A higher code gives more current |
 | IOUT1 to IOUT4 | output | 10 uA sourced into loads between 0.2 V and VDD - 0.6 V |
+| IRC1, IRC2 | output | 10 uA sourced through a regulated cascode into loads between 0.2 V and VDD - 0.6 V |
 
 ## 5 Use
 
@@ -153,6 +186,17 @@ temperature, supply and output voltage:
     make model
     make grid
 
+The model is also held against the transistors where its fit does not
+reach (below 1.62 V, 0.15 V and 0.05 V below the rail, from 0 V of supply
+and through trim code changes) by a recorded run outside CI:
+
+    make model-checks
+
+The centroid of each RS segment in the drawn core is printed from its GDS
+by:
+
+    make centroids
+
 This design has no logic, so the specification's items for logic (a
 self-checking bench around the model, a reset test in Icarus and the
 OpenROAD flow) do not apply to it.
@@ -163,12 +207,12 @@ The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | The four leaf schematics and the xschemrc |
+| xschem/ | The five leaf schematics and the xschemrc |
 | spice/ | shim_bias.spice, the hand-written top level |
 | benches/ | ngspice decks, their shared pieces, the trim and model command benches, and the plot decks in plots/ |
 | layout/ | One Magic Tcl script for each drawn block |
 | model/ | shim_bias.va, the Verilog-A model |
-| scripts/ | Tcl trim procedure, model fit, ngspice runner, crossing-corner writer, full-grid script, datasheet plot script and layout picture script |
+| scripts/ | Tcl trim procedure, model fit, ngspice runner, crossing-corner writer, full-grid and model-check script, datasheet plot script, and the layout picture and RS centroid scripts (KLayout Python) |
 | signoff/ | shim_bias.toml, one configuration for each drawn block, the copy of the locked limits, and pending |
 | tests/ | tcltest files, their inputs in cases/ and the planted faults in faults/ |
 | doc/ | datasheet.rst, design_review.rst, design_notes.rst, and the plots and layout pictures in plots/ |
