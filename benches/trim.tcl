@@ -190,7 +190,7 @@ try {
     set sweep_file [file join $folder sweep.txt]
     shim::trim::write_sweep $sweep_file $sweep [join [list \
         "trim code sweep of shim_bias, corner $corner" \
-        "$sweep_temp C, $sweep_vdd V, mean of four outputs"] \n]
+        "$sweep_temp C, $sweep_vdd V, mean of [llength $outputs] outputs"] \n]
 
     set unsettled [shim::trim::unsettled $sweep $earlier]
     if {[llength $unsettled]} {

@@ -5,41 +5,53 @@ shim-bias datasheet
 1 Description
 =============
 
-shim-bias is a 10 uA constant-gm current reference with four wide-swing
-cascoded PMOS outputs on SKY130 (sky130A). It biases the analog front end of
-an optical-link receiver and runs from 1.62 V to 1.98 V over -40 C to
+shim-bias is a 10 uA constant-gm current reference on SKY130 (sky130A) with
+four wide-swing cascoded PMOS outputs (IOUT1 to IOUT4) and two
+regulated-cascode PMOS outputs (IRC1 and IRC2). It biases the analog front
+end of an optical-link receiver and runs from 1.62 V to 1.98 V over -40 C to
 105 C. An NMOS beta multiplier (MN1 and eight copies MN2) sets its current
 through a trimmed res_high_po source resistor RS, so the transconductance of
 devices matched to MN1 is held near 1/RS while the current itself rises
 with temperature. Its PMOS mirror is a wide-swing cascode whose cascode gates
-are biased through a resistor RC in the input branch. A start-up block kicks
-the core at power-up and after a supply dip, and the enable pin shuts the
-reference down.
+are biased through a resistor RC in the input branch.
 
-The reference is built from four leaf blocks, wired as shown below.
+The regulated outputs hold the drain of each copy at PD, the drain of the
+input mirror device MPA, with a folded-cascode error amplifier. They serve
+loads that need a higher output resistance than the plain cascode gives. A
+start-up block kicks the core at power-up and after a supply dip, and a
+sense of PG stops the kick as soon as the mirror conducts, so PG is not
+driven past its operating point. The enable pin shuts the reference down
+and restarts it.
+
+The reference is built from five leaf blocks, wired as shown below.
 
 .. code-block:: text
 
-    VDD ──┬──────────────┬──────────────────────────┬───────────────────
+    VDD ──┬──────────────┬──────────────────────────┬──────────────────────────
           │              │ shim_cascode             │ shim_outbank
           │              │ MPA  MPB   360/6         │ MPO1..4   360/6
           │              │ MPCA MPCB  120/0.5       │ MPCO1..4  120/0.5
-    EN ── shim_startup   │ RC (12 k) from PG to PC  │     │
-          MPU  MNK ─► PG │      │PC      │NC        │  IOUT1..4 ─► loads
-          MNS ◄─ NG      │ shim_core
-          EN switches    │ MNC2 (gate NC)  RN (16 k) from NC to NG
-                         │ MN2 (8 x MN1)   MN1 (diode, NG)
+    EN ── shim_startup   │ RC (12 k) from PG to PC  │   IOUT1..4 ─► loads
+          MPU  MNK ─► PG │ PD, the drain of MPA     │
+          MPS ◄─ PG      │      │PC      │NC        │ shim_rcbank
+          EN switches    │ shim_core                │ MPR1, MPR2   360/6
+                         │ MNC2 (gate NC)           │ MPCR1, MPCR2 240/0.5
+                         │ RN (16 k) from NC to NG  │ AR1, AR2 hold X1, X2 at PD
+                         │ MN2 (8 x MN1)            │   IRC1, IRC2 ─► loads
+                         │ MN1 (diode, NG)          │
                          │ RS = 25 Ru + 16, 8, 4, 2, 1 Ru ◄── TRIM4..0
-    VSS ──┴──────────────┴──────────────────────────────────────────────
+    VSS ──┴──────────────┴──────────────────────────┴──────────────────────────
 
 shim_startup, shim_core and shim_cascode are drawn in Magic. shim_outbank
-stays a schematic, with estimated wire loads, until the product places the
-outputs beside their loads.
+stays a schematic with estimated wire loads until the product places the
+outputs beside their loads. shim_rcbank is not drawn yet, and it is
+simulated from its schematic with estimated wire loads.
 
 2 Pins
 ======
 
-The product subcircuit shim_bias in spice/shim_bias.spice has the pins below.
+The product subcircuit shim_bias in spice/shim_bias.spice has the fourteen
+pins below, in this order.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +75,48 @@ The product subcircuit shim_bias in spice/shim_bias.spice has the pins below.
        gives more current
    * - IOUT1 to IOUT4
      - output
-     - 10 uA each, sourced into loads between 0.2 V and VDD - 0.6 V
+     - 10 uA each, sourced through a wide-swing cascode into loads between
+       0.2 V and VDD - 0.6 V
+   * - IRC1, IRC2
+     - output
+     - 10 uA each, sourced through a regulated cascode into loads between
+       0.2 V and VDD - 0.6 V
 
-3 Operating conditions
-======================
+3 Ratings and operating conditions
+==================================
+
+3.1 Absolute maximum ratings
+----------------------------
+
+The IP uses only the kit's 1.8 V devices nfet_01v8 and pfet_01v8 and the
+resistor res_high_po. No stress, reliability, ESD or latch-up figure was
+simulated for it, so the kit's ratings for those devices apply. The IP holds
+no protection device of its own. The ratings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Rating
+     - Note
+   * - Supply VDD to VSS
+     - kit rating of the 1.8 V devices
+     - characterised from 1.62 V to 1.98 V only
+   * - EN, TRIM4 to TRIM0
+     - VSS to VDD
+     - gates of nfet_01v8 and pfet_01v8 devices
+   * - IOUT1 to IOUT4, IRC1, IRC2
+     - VSS to VDD
+     - p+ drains of the output cascodes
+
+No pin may go beyond the rails. Each output is the p+ drain of a PMOS
+cascode whose n-well is tied to its source, which sits a little below VDD,
+so an output above VDD forward-biases that junction. EN and the trim pins
+reach only gates, and no clamp limits them.
+
+3.2 Operating conditions
+------------------------
 
 Every figure in this datasheet holds under the conditions below.
 
@@ -88,7 +138,7 @@ Every figure in this datasheet holds under the conditions below.
      - resistors and capacitors high with ss and sf, low with ff and fs
    * - Output voltage
      - 0.2 V to VDD - 0.6 V
-     - the compliance window
+     - the compliance window, on every output
    * - Supply ramp at power-up
      - 5 us from 0 V
      - as simulated
@@ -96,21 +146,102 @@ Every figure in this datasheet holds under the conditions below.
      - 0 to 31
      - chosen once at 27 C and 1.8 V
 
-4 Electrical characteristics
-============================
-
-The table below holds every row of the specification, every row that the
-project added and every reported row. Unless the source says otherwise, a
-figure comes from one `signoff run signoff/shim_bias.toml`, in which
-shim_startup, shim_core and shim_cascode are simulated from their extracted
-layouts (capacitance only) and shim_outbank from its schematic ("extracted"
-below). Sign-off itself labels those figures "on the schematic", because one
-block is a schematic. Worst is the worst value over the five corners and
-every listed point, and Where names it.
+Sign-off runs the five corners below. A row may also run a corner at the
+other end of the temperature range or at the trimmed code, and its Where
+says so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 14 24 12 12
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 105 C
+     - low
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+     - high
+   * - fs_hot
+     - fs
+     - 1.98 V
+     - 105 C
+     - low
+
+3.3 Loads and input levels
+--------------------------
+
+Each of the six outputs drives an nfet_01v8 diode of W/L = 2/1 with 0.2 pF
+of wire capacitance in every bench, unless the bench holds that output on a
+voltage source to sweep or drive it. The supply is applied through 1 Ohm.
+EN is driven through 1 kOhm from a source that follows the supply, rail to
+rail in the VDD domain. In the shutdown bench it falls, and in the enable
+bench it falls and rises again, with 1 ns edges. Each trim pin is driven
+through 1 kOhm from a source at VDD for a high bit and at VSS for a low bit,
+and the code stays constant during each run.
+
+EN and TRIM4 to TRIM0 are characterised only with rail-to-rail levels, as
+the benches drive them. A high level must lie within 0.1 V of VDD and a low
+level within 0.1 V of VSS. No switching threshold was measured, and no
+level between the rails was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Input level
+     - Value
+     - Note
+   * - High level on EN and TRIM4 to TRIM0
+     - VDD - 0.1 V to VDD
+     - run at VDD
+   * - Low level on EN and TRIM4 to TRIM0
+     - VSS to VSS + 0.1 V
+     - run at VSS
+   * - Switching threshold
+     - not measured
+     -
+
+4 Electrical characteristics
+============================
+
+Every figure in this section comes from one `signoff run
+signoff/shim_bias.toml` at commit 8b453d8, which ended in SIGNOFF PASS. Its
+spec check passed 43 of 43 items, and its three planted faults were caught.
+In that run shim_startup, shim_core and shim_cascode are simulated from
+their extracted layouts (capacitance only), while shim_outbank and
+shim_rcbank are simulated from their schematics. That mix is called
+"extracted" below. Sign-off itself labels these figures "on the schematic",
+because some blocks are schematics. Worst is the worst value over the five
+corners and every listed point, and Where names it. Run names the
+configuration and the commit of the run. A row on the output current
+measures all six outputs unless its name or Where says otherwise.
+
+4.1 Specification rows
+----------------------
+
+The rows of the specification are listed below, each with its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 28 12 12
 
    * - Row
      - Limit
@@ -123,190 +254,534 @@ every listed point, and Where names it.
      - 10.015 uA
      - tt, default code
      - extracted
-     - signoff run
+     - shim_bias, 8b453d8
    * - trimmed_accuracy
      - 4%
      - 1.445%
-     - ss_cold, 27 C, 1.98 V, code 21
+     - ss_cold, code 21, 27 C, 1.98 V
      - extracted
-     - signoff run
+     - shim_bias, 8b453d8
    * - output_compliance
      - 1.5%
-     - 0.046%
-     - ff_hot, code 10, -40 C
+     - 0.043%
+     - sf_cold, default code
      - extracted
-     - signoff run
+     - shim_bias, 8b453d8
    * - line_regulation
      - 2%
-     - 0.147%
-     - ss_cold, code 21, -40 C
+     - 0.143%
+     - ss_cold, default code
      - extracted
-     - signoff run
+     - shim_bias, 8b453d8
    * - startup_time
      - 10 us
-     - 0.395 us
-     - ss_cold, code 21
-     - extracted
-     - signoff run
-   * - startup_time_mismatch
-     - 10 us
-     - 0.267 us
-     - tt, 1.62 V, -40 C, 40 samples
-     - extracted
-     - signoff run
-   * - startup_current
-     - 0.5 uA
-     - 0.205 uA
-     - ff_hot, 105 C
-     - extracted
-     - signoff run
-   * - output_mismatch
-     - 1.5% at 3 sigma
-     - 0.997%
-     - tt, 40 samples
-     - extracted
-     - signoff run
-   * - supply_power
-     - 230 uW
-     - 108.4 uW
-     - tt, outputs loaded
-     - extracted
-     - signoff run
-   * - model_agreement
-     - 2%
-     - 0.526%
-     - fs_hot, code 15, 1.62 V
-     - model against extracted
-     - signoff run
-   * - enable_restart
-     - 10 us
-     - 1.056 us
+     - 4.496 us
      - ss_cold
      - extracted
-     - signoff run
+     - shim_bias, 8b453d8
+   * - startup_time_mismatch
+     - 10 us
+     - 4.206 us
+     - tt, 1.62 V, -40 C, sample 6 of 40
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_current
+     - 0.5 uA
+     - 0.339 uA
+     - ff_hot, 105 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - output_mismatch
+     - 1.5% at 3 sigma
+     - 1.087%
+     - tt, 40 samples
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_power
+     - 230 uW
+     - 148.2 uW
+     - tt, six outputs loaded
+     - extracted
+     - shim_bias, 8b453d8
+   * - model_agreement
+     - 2%
+     - 0.508%
+     - fs_hot, code 15, 1.62 V, IOUT3
+     - model against extracted
+     - shim_bias, 8b453d8
+   * - enable_restart
+     - 10 us
+     - 3.080 us
+     - ss_cold
+     - extracted
+     - shim_bias, 8b453d8
    * - shutdown_output
      - 0.1 uA
-     - 0.00026 uA
+     - 0.00047 uA
      - fs_hot
      - extracted
-     - signoff run
-   * - kick_released (project)
+     - shim_bias, 8b453d8
+
+output_mismatch takes the larger of the spread among IOUT1 to IOUT4 and the
+spread between IRC1 and IRC2. supply_power is taken with the regulated bank
+in place, and section 4.5 gives it at every corner.
+
+4.2 Project rows
+----------------
+
+The project adds the rows below on start-up, the core loop and the
+regulated outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 30 14 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Run
+   * - kick_released
      - 50 mV
-     - 16.3 mV
-     - fs_hot, -40 C
+     - 3.1e-5 mV
+     - fs_hot, 105 C
      - extracted
-     - signoff run
-   * - brownout_recovery (project)
+     - shim_bias, 8b453d8
+   * - brownout_recovery
      - 10 us
-     - 3.55 us
-     - ss_cold, dip to 1.07 V
+     - 6.29 us
+     - sf_cold, dip to 1.07 V
      - extracted
-     - signoff run
-   * - loop_peaking (project)
+     - shim_bias, 8b453d8
+   * - startup_peak
+     - 2 times final
+     - 1.563
+     - ff_hot, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - restart_peak
+     - 2 times final
+     - 1.618
+     - ff_hot, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_settling
+     - 10 us
+     - 6.656 us
+     - ss_cold, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - loop_peaking
      - 1 dB
      - 0 dB
      - every corner, -40 C and 105 C
      - extracted
-     - signoff run
-   * - untrimmed_output (reported)
-     - none
-     - 7.09 uA to 14.46 uA
-     - sf_cold to fs_hot, default code
-     - extracted
-     - signoff run
-   * - temperature_drift (reported)
-     - none
-     - 39.1% to 39.3%
-     - every corner, -40 C to 105 C
-     - extracted
-     - signoff run
-   * - input_branch_slack (reported)
-     - none
-     - 106.7 mV
-     - ss_cold, code 21, -40 C, 1.62 V
-     - extracted
-     - signoff run
-   * - output noise density (reported)
-     - none
-     - 23.1, 9.87, 5.68, 2.23 pA/√Hz at 1 kHz, 10 kHz, 100 kHz, 1 MHz
-     - fs_hot
-     - extracted
-     - signoff run
-   * - output noise, 1 kHz to 10 MHz (reported)
-     - none
-     - 6.65 nA rms
-     - fs_hot
-     - extracted
-     - signoff run
-   * - supply rejection (reported)
-     - none
-     - 41.7, 34.8, 16.4, 8.8, -4.8 dB at 10 Hz, 10 kHz, 100 kHz, 1 MHz, 10 MHz
-     - sf_cold and ss_cold
-     - extracted
-     - signoff run
-   * - shutdown supply current (reported)
-     - none
-     - 1.99 nA
-     - sf_cold, 105 C
-     - extracted
-     - signoff run
-   * - gm of a 20/2 diode on one output (reported)
-     - none
-     - 154.1 uS to 204.5 uS
-     - ss_cold 105 C to ff_hot -40 C
-     - extracted
-     - signoff run
-   * - gm of the 2/1 bench load (reported)
-     - none
-     - 81.5 uS to 112.4 uS
-     - ss_cold 105 C to ff_hot -40 C
-     - extracted
-     - signoff run
-   * - poly resistor noise over 4kTR (reported)
-     - 0.9 to 1.1
-     - 1.000
-     - both resistor kinds, every corner
-     - kit resistors alone
-     - signoff run
+     - shim_bias, 8b453d8
+   * - rc_compliance
+     - 0.01%
+     - 1.64e-5 %
+     - ss_cold, -40 C
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_loop_peaking
+     - 1 dB
+     - 0 dB
+     - every corner, -40 C and 105 C, 0.2 pF and 10 pF
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_release
+     - 10 us
+     - 2.785 us
+     - ss_cold, -40 C
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
 
-The noise figures hold the thermal noise of the poly resistors, which the
-kit models (the noise of each kind is 1.000 times 4kTR), but not their
-flicker noise, which the kit does not model. A .noise run at tt outside
-sign-off put most of the output noise power in the output's own mirror
-fingers (70%) and in MN1 (14%). The rejection falls to -4.8 dB at 10 MHz at
-the cold corners. A hand sweep at sf_cold outside sign-off showed a notch
-near 5 MHz and then a rise that behaves as about 65 fF from VDD to each
-output, and the path was not traced. A receiver that needs rejection above
-1 MHz must therefore filter VDD. The gm of a 20/2 diode moves by 2.9% to
-3.7% over temperature at one corner while the current drifts by 39%. Its
-spread over the corners (32.7% at the default code) follows the spread of
-RS, and it was not run at the trimmed codes.
+4.3 Rows at the trimmed codes
+-----------------------------
 
-Each drawn block has a configuration of its own, which checks its DRC in
-the kit's KLayout deck and in Magic's full rules, its LVS against the
-schematic and one row of its own on its extracted netlist. The rows below
-come from `signoff run signoff/CELL.toml`, each with SIGNOFF PASS.
+A trimmed part runs at the code that the trim bench picks at 27 C and
+1.8 V. In this run that was code 21 at ss_cold and sf_cold (high resistors)
+and code 10 at ff_hot and fs_hot (low resistors). The rows below repeat the
+supply, output, start-up and regulated-output rows at those codes, the
+high-resistor rows at ss_cold and sf_cold and the low-resistor rows at
+ff_hot and fs_hot.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 30 20 30
+   :widths: 32 12 12 24 10 10
 
-   * - Block
-     - Row
+   * - Row
+     - Limit
      - Worst
      - Where
-   * - shim_startup
-     - kick_current, at least 20 uA
-     - 357 uA
-     - ss_cold
-   * - shim_core
-     - drain_sensitivity, at most 1%
-     - 0.077%
-     - fs_hot
-   * - shim_cascode
-     - copy_error, at most 1.5%
-     - 0.017%
-     - sf_cold
+     - Source
+     - Run
+   * - line_regulation_trimmed_high_res
+     - 2%
+     - 0.155%
+     - ss_cold, code 21, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - line_regulation_trimmed_low_res
+     - 2%
+     - 0.155%
+     - fs_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - output_compliance_trimmed_high_res
+     - 1.5%
+     - 0.037%
+     - sf_cold, code 21, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - output_compliance_trimmed_low_res
+     - 1.5%
+     - 0.049%
+     - ff_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_time_trimmed_high_res
+     - 10 us
+     - 4.336 us
+     - ss_cold, code 21
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_time_trimmed_low_res
+     - 10 us
+     - 1.445 us
+     - fs_hot, code 10
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_current_trimmed_high_res
+     - 0.5 uA
+     - 0.133 uA
+     - sf_cold, code 21, 105 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_current_trimmed_low_res
+     - 0.5 uA
+     - 0.339 uA
+     - ff_hot, code 10, 105 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - enable_restart_trimmed_high_res
+     - 10 us
+     - 2.999 us
+     - ss_cold, code 21
+     - extracted
+     - shim_bias, 8b453d8
+   * - enable_restart_trimmed_low_res
+     - 10 us
+     - 1.874 us
+     - fs_hot, code 10
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_peak_trimmed_high_res
+     - 2 times final
+     - 1.293
+     - sf_cold, code 21, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_peak_trimmed_low_res
+     - 2 times final
+     - 1.851
+     - ff_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - restart_peak_trimmed_high_res
+     - 2 times final
+     - 1.234
+     - sf_cold, code 21, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - restart_peak_trimmed_low_res
+     - 2 times final
+     - 1.912
+     - ff_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_settling_trimmed_high_res
+     - 10 us
+     - 6.142 us
+     - ss_cold, code 21, 105 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - startup_settling_trimmed_low_res
+     - 10 us
+     - 4.039 us
+     - fs_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - rc_compliance_trimmed_high_res
+     - 0.01%
+     - 1.41e-5 %
+     - ss_cold, code 21, -40 C
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_compliance_trimmed_low_res
+     - 0.01%
+     - 1.45e-5 %
+     - fs_hot, code 10, -40 C
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_loop_peaking_trimmed_high_res
+     - 1 dB
+     - 0 dB
+     - ss_cold and sf_cold, code 21, -40 C and 105 C, 0.2 pF and 10 pF
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_loop_peaking_trimmed_low_res
+     - 1 dB
+     - 0 dB
+     - ff_hot and fs_hot, code 10, -40 C and 105 C, 0.2 pF and 10 pF
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_release_trimmed_high_res
+     - 10 us
+     - 2.514 us
+     - sf_cold, code 21, -40 C
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - rc_release_trimmed_low_res
+     - 10 us
+     - 2.469 us
+     - fs_hot, code 10, -40 C
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+
+restart_peak_trimmed_low_res is the row closest to its limit, at 1.912
+against 2 (ff_hot, code 10, -40 C).
+
+4.4 Reported rows
+-----------------
+
+The rows below have no limit, except the resistor noise rows, and gate
+nothing. Each gives the least and the greatest value with the corner of
+each. The supply rows give the worst of the six outputs at each frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 30 12 10 10
+
+   * - Row
+     - Limit
+     - Range
+     - Where
+     - Source
+     - Run
+   * - untrimmed_output
+     - none
+     - 7.093 uA to 14.459 uA
+     - ss_cold to fs_hot, default code
+     - extracted
+     - shim_bias, 8b453d8
+   * - input_branch_slack
+     - none
+     - 147.9 mV to 254.2 mV
+     - sf_cold -40 C to fs_hot 105 C, 1.62 V, default code
+     - extracted
+     - shim_bias, 8b453d8
+   * - input_branch_slack_trimmed
+     - none
+     - 106.7 mV to 186.0 mV
+     - sf_cold -40 C to ss_cold 105 C, 1.62 V, code 21
+     - extracted
+     - shim_bias, 8b453d8
+   * - rc_output_resistance
+     - none
+     - 460 GOhm to 1402 GOhm
+     - ss_cold -40 C to ff_hot 105 C, the lower of IRC1 and IRC2
+     - extracted, regulated bank schematic
+     - shim_bias, 8b453d8
+   * - plain_output_resistance
+     - none
+     - 0.177 GOhm to 0.215 GOhm
+     - ff_hot -40 C to ss_cold 105 C, IOUT1
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_rejection_10hz
+     - none
+     - 41.7 dB to 49.5 dB
+     - sf_cold to ff_hot
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_rejection_10khz
+     - none
+     - 34.1 dB to 39.6 dB
+     - sf_cold to ff_hot
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_rejection_100khz
+     - none
+     - 16.1 dB to 20.7 dB
+     - ss_cold to ff_hot
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_rejection_1mhz
+     - none
+     - 10.6 dB to 13.2 dB
+     - ss_cold to ff_hot
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_rejection_10mhz
+     - none
+     - -5.7 dB to 7.9 dB
+     - sf_cold to fs_hot
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_sensitivity_10hz
+     - none
+     - 0.168 %/V to 0.509 %/V
+     - ff_hot to sf_cold
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_sensitivity_10khz
+     - none
+     - 0.532 %/V to 1.220 %/V
+     - ff_hot to sf_cold
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_sensitivity_100khz
+     - none
+     - 4.64 %/V to 9.66 %/V
+     - ff_hot to ss_cold
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_sensitivity_1mhz
+     - none
+     - 11.1 %/V to 18.3 %/V
+     - ff_hot to ss_cold
+     - extracted
+     - shim_bias, 8b453d8
+   * - supply_sensitivity_10mhz
+     - none
+     - 20.5 %/V to 119.5 %/V
+     - fs_hot to sf_cold
+     - extracted
+     - shim_bias, 8b453d8
+   * - shutdown_supply_current
+     - none
+     - 2.32 nA to 2.93 nA
+     - ss_cold to sf_cold, 105 C
+     - extracted
+     - shim_bias, 8b453d8
+   * - poly_thermal_noise_rs (over 4kTR)
+     - 0.9 to 1.1
+     - 1.000
+     - every corner
+     - kit resistor alone
+     - shim_bias, 8b453d8
+   * - poly_thermal_noise_rn (over 4kTR)
+     - 0.9 to 1.1
+     - 1.000
+     - every corner
+     - kit resistor alone
+     - shim_bias, 8b453d8
+
+The sensitivity is the output change over its DC current per volt of ripple
+at the supply pin, and the rejection is 20 log of (dV/V)/(dI/I). The
+rejection falls to -5.7 dB at 10 MHz at sf_cold and -5.4 dB at ss_cold, so
+a receiver that needs rejection above 1 MHz must filter VDD. The kit models
+the thermal noise of both poly resistor kinds but not their flicker noise.
+
+4.5 Supply power at every corner
+--------------------------------
+
+supply_power binds at typical only, as the specification states it, and
+the reported row supply_power_corners gives the other corners below. The
+power is taken at the VDD pin, behind the 1 Ohm source, with all six outputs
+on their loads and at the default code, so it includes the current sourced
+into the loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Supply power
+     - Source
+     - Run
+   * - tt
+     - 148.2 uW
+     - extracted
+     - shim_bias, 8b453d8
+   * - ss_cold
+     - 94.4 uW
+     - extracted
+     - shim_bias, 8b453d8
+   * - ff_hot
+     - 235.1 uW
+     - extracted
+     - shim_bias, 8b453d8
+   * - sf_cold
+     - 94.5 uW
+     - extracted
+     - shim_bias, 8b453d8
+   * - fs_hot
+     - 235.3 uW
+     - extracted
+     - shim_bias, 8b453d8
+
+At ff_hot and fs_hot the reference draws more than 230 uW. Those corners
+run at 1.98 V and 105 C with low resistors, where the untrimmed outputs
+carry 14.4 uA. A part there is trimmed to code 10, which lowers its
+current, but supply power at the trimmed code was not run.
+
+4.6 Drift, noise and transconductance
+-------------------------------------
+
+The drift, noise and transconductance benches stopped in the run of
+commit 8b453d8, because they had not yet been given the regulated outputs
+and each miscounted its own loop. Commit a734c4c mends the three benches,
+and the figures below come from `signoff sim signoff/shim_bias.toml drift
+noise gm --samples 0` at that commit, with blocks 1 to 3 extracted and the
+output and regulated banks as schematics. Drift is given for the plain and
+the regulated outputs, noise for IOUT1, and the gm of the bench load and of
+a 20/2 diode sized like MN1 over -40 C, 27 C and 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift, -40 C to 105 C
+     - Noise at 1 kHz, 10 kHz, 100 kHz, 1 MHz
+     - Noise, 1 kHz to 10 MHz
+     - gm of the 2/1 load
+     - gm of the 20/2 diode
+   * - tt
+     - 39.16%, 39.17%
+     - 18.9, 8.04, 4.32, 1.56 pA/√Hz
+     - 5.16 nA rms
+     - 89.1 uS to 99.9 uS
+     - 172.5 uS to 178.2 uS
+   * - ss_cold
+     - 39.27%, 39.29%
+     - 16.1, 6.80, 3.49, 1.25 pA/√Hz
+     - 4.29 nA rms
+     - 81.5 uS to 90.3 uS
+     - 154.1 uS to 158.6 uS
+   * - ff_hot
+     - 39.10%, 39.11%
+     - 23.0, 9.81, 5.46, 2.00 pA/√Hz
+     - 6.42 nA rms
+     - 98.7 uS to 112.4 uS
+     - 197.1 uS to 204.5 uS
+   * - sf_cold
+     - 39.19%, 39.21%
+     - 16.1, 6.77, 3.47, 1.25 pA/√Hz
+     - 4.30 nA rms
+     - 83.1 uS to 91.7 uS
+     - 154.4 uS to 159.2 uS
+   * - fs_hot
+     - 39.19%, 39.20%
+     - 23.1, 9.86, 5.49, 2.01 pA/√Hz
+     - 6.43 nA rms
+     - 96.6 uS to 110.4 uS
+     - 196.7 uS to 203.8 uS
+
+The gm of the 20/2 diode moves by 2.9% to 3.6% over temperature at one
+corner while the current drifts by 39%, which is the constant-gm property.
 
 5 Trim procedure
 ================
@@ -314,17 +789,41 @@ come from `signoff run signoff/CELL.toml`, each with SIGNOFF PASS.
 Each part is trimmed once, at 27 C and 1.8 V, with its outputs on their
 loads. The mean output current is measured at every code from 0 to 31, and
 the code whose current lies nearest 10 uA is stored and driven on TRIM4 to
-TRIM0 from then on. A tie goes to the lower code. The procedure is
-shim::trim::pick in scripts/trim.tcl, which reads a sweep of two columns
-(code and current in amperes) with shim::trim::pick_file. It refuses a sweep
-with a missing or repeated code, a current that is not a positive number or
-that exceeds 1 mA, a sweep that moves by less than 1% over the codes, and a
-target outside the sweep.
+TRIM0 from then on. Two codes whose offsets from the target differ by less
+than 1e-6 % of it count as a tie, and a tie goes to the lower code. The
+procedure is shim::trim::pick in scripts/trim.tcl, which reads a sweep of
+two columns (code and current in amperes) with shim::trim::pick_file.
 
-One code moves the current by 2.4% to 3.6% between codes 8 and 22, so the
+The procedure refuses a sweep in each of the cases below, so that a part
+that cannot be trimmed is never given a code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Sweep
+     - Reason
+   * - A code missing, repeated or outside 0 to 31
+     - the sweep is incomplete or garbled
+   * - A current that is not a positive number or exceeds 1 mA
+     - a garbled line, such as one cut short before its exponent
+   * - A current outside the running window of 1 uA to 50 uA at any code
+     - a dead or runaway code, the same window as the benches'
+   * - A current that does not rise at every code step
+     - a falling, glitched or bit-reversed sweep
+   * - A change of less than 1% over all codes
+     - a trim bus that never reaches the core
+   * - A target outside the sweep
+     - a part out of trim range
+   * - Neighbours of the chosen code that do not bracket the target
+     - a guard on the checks above
+
+One code moves the current by 2.38% to 3.64% between codes 8 and 22 at
+every corner (the code sweeps of the run below, at 27 C and 1.8 V), so the
 trimmed error is at most about 1.8% before supply and mismatch are added.
-The trim bench of sign-off runs the same procedure on simulated sweeps and
-chose the codes below.
+The trim bench of sign-off runs the same procedure on the simulated sweeps,
+averaging all six outputs, and chose the codes below in `signoff run
+signoff/shim_bias.toml` at commit 8b453d8.
 
 .. list-table::
    :header-rows: 1
@@ -337,29 +836,29 @@ chose the codes below.
      - Source
    * - tt
      - 16
-     - 0.100%
-     - 0.194%
-     - extracted, signoff run
+     - 0.111%
+     - 0.193%
+     - extracted, shim_bias, 8b453d8
    * - ss_cold
      - 21
-     - 1.316%
+     - 1.327%
      - 1.445%
-     - extracted, signoff run
+     - extracted, shim_bias, 8b453d8
    * - ff_hot
      - 10
-     - 0.791%
+     - 0.801%
      - 0.893%
-     - extracted, signoff run
+     - extracted, shim_bias, 8b453d8
    * - sf_cold
      - 21
-     - 1.291%
+     - 1.302%
      - 1.405%
-     - extracted, signoff run
+     - extracted, shim_bias, 8b453d8
    * - fs_hot
      - 10
-     - 0.813%
+     - 0.824%
      - 0.934%
-     - extracted, signoff run
+     - extracted, shim_bias, 8b453d8
 
 6 Behavioural model
 ===================
@@ -367,8 +866,8 @@ chose the codes below.
 6.1 Equations
 -------------
 
-model/shim_bias.va is a Verilog-A model with the pins of shim_bias. The core
-current I solves
+model/shim_bias.va is a Verilog-A model with the fourteen pins of
+shim_bias. The core current I solves
 
 .. math::
 
@@ -381,27 +880,82 @@ same current, with F the inverse of the EKV interpolation. It runs from
 I = U_T ln(K) / R_S in weak inversion to the square law in strong inversion.
 RS holds the drawn unit count, 25 units plus a segment of 2^bit units for
 every low trim bit, each unit of r_unit. r_unit and I_spec follow
-1 + tc1 dT + tc2 dT² about 27 C. Each output gives
+1 + tc1 dT + tc2 dT² about 27 C. The core law settles over
+tau_core = 20 ns through a time derivative on its core node, which leaves
+the operating point unchanged and lets a transient step the trim code.
+
+Each output is
 
 .. math::
 
-   I_{out,k} = g_k \, I \, \bigl(1 + s_{line} (V_{DD} - 1.8)\bigr)
-               \bigl(1 + \lambda (h - V_{DD}/2)\bigr) \tanh(h / v_{knee})
+   I_{out,k} = g_k \, I \, e^{s_{line} (V_{DD} - 1.8)} \, F_{floor}(V_{DD}, I)
+               \, e^{\lambda (h - V_{DD}/2)} \,
+               \frac{x}{\left(1 + x^{n}\right)^{1/n}},
+   \qquad x = \frac{h}{v_k}, \quad v_k = v_{knee}
+   \left(\frac{I}{10\,\mu A}\right)^{knee\_exp}
 
-with h = VDD - Vout, and the supply draws supply_ratio times I besides the
-outputs. The pins EN and TRIM4 to TRIM0 switch at VDD/2 with a smooth step.
+with h = VDD - Vout rounded over 2 mV, so that an output above the rail
+carries a vanishing current and never a reverse one. The supply floor rises
+along a ramp
 
-6.2 Parameters and fit
+.. math::
+
+   F_{floor} = \left(1 + r^{-m}\right)^{-1/m}, \qquad
+   r = \frac{\ln\!\left(1 + e^{k u}\right)}{k}, \qquad
+   u = \frac{V_{DD} - (v_{floor} + r_{floor} I)}{v_{ramp} + r_{ramp} I}
+
+with k = 6 and m = 11, so the outputs fall from full current at
+v_floor + r_floor I + v_ramp + r_ramp I of supply to nothing near
+v_floor + r_floor I, with an exponential tail below. Every floor and knee
+parameter follows 1 + tc1 dT + tc2 dT² about 27 C. IRC1 and IRC2 have their
+own gain and knee scale, and they take the plain outputs' sharpness n. The
+supply draws supply_ratio times the output scale besides the outputs. The
+pins EN and TRIM4 to TRIM0 switch at VDD/2 over a width of 0.1 V.
+
+6.2 Valid range
+---------------
+
+The model is valid from 0 V to 1.98 V of supply and from -40 C to 105 C, and
+no output sinks current at any supply or output voltage. It holds the
+transistors within 2% from 1.62 V to 1.98 V, which model_agreement checks
+at every corner (section 6.4). Below 1.62 V it follows their fall within
+1.5% down to 1.30 V, and only within a factor of 2 near 1.0 V, where the
+transistors carry 0.13 uA to 1.6 uA. A sweep of the model alone from 0 V
+gave no output current below +1.5e-28 A.
+
+The knee is fitted at every fit temperature and at codes 0 and 31. At
+VDD - 0.15 V the model was within 0.36% of the transistors and at
+VDD - 0.05 V within 0.90%, on IOUT1 and IOUT2 at codes 0, 16, 29 and 31 and
+at 1.62 V and 1.98 V, every corner at its own temperature. The model is
+meant for outputs from 0.2 V to VDD - 0.05 V. Closer to the rail it runs
+low, by 5% to 7% at VDD - 0.025 V (hand runs on the schematic at tt, ss_cold
+and ff_hot before commit d9b30d5, the design notes, section 5.8). The knees
+of IRC1 and IRC2 were fitted at VDD - 0.05 V and VDD - 0.15 V but not
+checked at held-out points.
+
+The other figures of this section below 1.62 V and near the rail come from
+`make model-checks` (model against extracted), recorded in the design notes,
+section 4.7. That run was made on the working tree of commit d9b30d5 before
+it was committed, when the top level had no regulated outputs yet. The
+check below 1.62 V ran at tt and ss_cold only, and none of these checks was
+repeated at commit 8b453d8.
+
+6.3 Parameters and fit
 ----------------------
 
 The model bench (benches/model.tcl) fits the parameters at every corner of
 sign-off from the transistors, blocks 1 to 3 extracted. Codes 0 and 31 at
 -40 C, 27 C and 105 C and 1.8 V give r_unit and I_spec at each temperature
-and so their temperature coefficients, code 16 at 1.62 V, 1.8 V and 1.98 V
-gives the line slope, and output 1 at 0.2 V, 1.2 V and 1.7 V gives the
-output slope and the knee. The unit count against code and K are the drawn
-ones and are never fitted, so a segment of the wrong size leaves currents
-that no fit can reach. The parameters fitted at tt are listed below.
+and so their temperature coefficients. Code 16 at 1.62 V, 1.8 V and 1.98 V
+gives the line slope. The outputs at 0.2 V and VDD - 0.6 V give the output
+slope, with the knee's share taken out of both ends. In the code windows
+IOUT1 and IRC1 sit at VDD - 0.05 V and IOUT2 and IRC2 at VDD - 0.15 V, which
+gives the knee at each fit temperature and code end. Two supplies on the
+floor's ramp at codes 0 and 31 give the four floor parameters at each fit
+temperature. The unit count against code and K are the drawn ones and are
+never fitted, so a segment of the wrong size leaves currents that no fit can
+reach. The parameters fitted at tt in `signoff run signoff/shim_bias.toml`
+at commit 8b453d8 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -420,28 +974,55 @@ that no fit can reach. The parameters fitted at tt are listed below.
      - 8.22 uA
      - specific current of MN1 as seen at an output
    * - tc1_spec, tc2_spec
-     - 3.49e-3 /K, 6.5e-8 /K²
+     - 3.49e-3 /K, 6.1e-8 /K²
      - its temperature coefficients
    * - line
-     - 2.58e-3 /V
+     - 2.38e-3 /V
      - output change per supply volt
+   * - v_floor, r_floor
+     - 0.926 V, 5.08 kOhm
+     - start of the supply ramp
+   * - v_ramp, r_ramp
+     - 0.197 V, 13.9 kOhm
+     - span of the supply ramp
    * - lambda
-     - 4.49e-4 /V
+     - 2.21e-4 /V
      - output change per volt below VDD/2
-   * - v_knee
-     - 56.2 mV
-     - headroom scale of the output knee
+   * - v_knee, knee_exp
+     - 59.7 mV, 0.227
+     - headroom scale of the plain outputs' knee at 10 uA, and its power
+       of the current
+   * - knee_sharp
+     - 3.09
+     - sharpness n of every knee
+   * - v_knee_rc1, v_knee_rc2
+     - 56.8 mV, 56.6 mV
+     - knee scales of IRC1 and IRC2 at 10 uA
+   * - knee_exp_rc1, knee_exp_rc2
+     - 0.264, 0.253
+     - their powers of the current
    * - gain1 to gain4
-     - 1.0000
-     - each output over their mean
+     - 0.99996 to 1.00001
+     - each plain output over the mean
+   * - gain_rc1, gain_rc2
+     - 1.00004
+     - each regulated output over the mean
    * - supply_ratio
-     - 2.01
+     - 2.22
      - internal supply current over one output
+
+Each floor and knee parameter also has a tc1 and a tc2, which the card of
+each corner lists.
+
+6.4 Agreement
+-------------
 
 The bench then runs the transistors and the compiled model over the supply
 sweep (1.62 V, 1.71 V, 1.8 V, 1.89 V and 1.98 V) at codes 4, 7, 8, 10, 15,
 16, 21 and 27, none of them a fit point, at the corner's temperature, with
-every output on its load. The worst difference at each corner is below.
+all six outputs on their loads. The worst difference at each corner is
+listed below, from `signoff run signoff/shim_bias.toml` at commit 8b453d8
+(model against extracted).
 
 .. list-table::
    :header-rows: 1
@@ -451,97 +1032,419 @@ every output on its load. The worst difference at each corner is below.
      - Worst error
      - Where
    * - tt
-     - 0.298%
-     - code 15, 1.62 V
+     - 0.287%
+     - code 15, 1.62 V, IOUT3
    * - ss_cold
-     - 0.203%
-     - code 16, 1.98 V
+     - 0.211%
+     - code 16, 1.98 V, IOUT1
    * - ff_hot
-     - 0.520%
-     - code 15, 1.62 V
+     - 0.500%
+     - code 15, 1.62 V, IOUT3
    * - sf_cold
-     - 0.162%
-     - code 16, 1.98 V
+     - 0.170%
+     - code 16, 1.98 V, IOUT1
    * - fs_hot
-     - 0.526%
-     - code 15, 1.62 V
+     - 0.508%
+     - code 15, 1.62 V, IOUT3
 
-These figures are from `signoff run` (model against extracted). Under the
-planted fault tests/faults/rs_segment_short.patch, which draws the 16-unit
-segment with 8 units in both schematic and layout, the fit finds no law
-that passes codes 0 and 31 and the row fails at every corner.
+Under the planted fault tests/faults/rs_segment_short.patch, which draws the
+16-unit segment with 8 units in both schematic and layout, the fit finds no
+law that passes codes 0 and 31, and model_agreement fails with 100% at every
+corner in the same run.
 
-6.3 Use
+6.5 Use
 -------
 
 The model is compiled by OpenVAF (`make model` writes
 build/model/shim_bias.osdi) and loaded in ngspice with pre_osdi. The model
 bench writes each corner's card as shim_bias_CORNER.lib into its run folder,
-and a deck instantiates the model as an N device.
+and a deck instantiates the model as an N device with all fourteen pins.
 
 .. code-block:: text
 
     .include shim_bias_tt.lib
-    nref vdd 0 en trim4 trim3 trim2 trim1 trim0 iout1 iout2 iout3 iout4 shim_bias_tt
+    nref vdd 0 en trim4 trim3 trim2 trim1 trim0 iout1 iout2 iout3 iout4 irc1 irc2 shim_bias_tt
     .control
     pre_osdi build/model/shim_bias.osdi
     ...
     .endc
 
-The model is continuous in time and holds no start-up, shutdown transient,
-noise or mismatch. `make grid` runs it over the full grid of code,
-temperature, supply and output voltage, and the design notes record the
-result (section 4.6).
+The model holds no start-up, shutdown transient, noise or mismatch. `make
+grid` runs it over the full grid of code, temperature, supply and output
+voltage, and the design notes record the result (section 4.6).
 
-7 Layout and area
-=================
+7 Regulated outputs
+===================
 
-Each drawn block is placed and wired by one Magic Tcl script in layout/.
-The areas below are from `signoff run signoff/CELL.toml`, against the
-budgets of the architecture.
+7.1 Operation
+-------------
+
+Each regulated output k copies the input mirror device MPA with MPRk (20
+fingers of 18/6 with gate PG, sized as MPB) and passes its current to the
+pin through the cascode MPCRk (20 fingers of 12/0.5, in its own n-well tied
+to its source Xk). An error amplifier drives the cascode gate Gk so that Xk
+follows PD, the drain of MPA. The copy then sees the drain-source voltage
+of MPA whatever the output voltage, and the output resistance rises by the
+amplifier's gain over that of a plain cascode.
+
+Each amplifier is a folded cascode. Its NMOS input pair (MNIkA on Xk and
+MNIkB on PD, 4/1) runs in weak inversion and folds into two single 18/6
+fingers of the MPA geometry (MPFkA and MPFkB, gate PG), so the folding nodes
+sit near PD. The PMOS cascodes take their gate from PC, and the NMOS
+cascodes (4/0.5, at a low current density) take theirs from NC, so Gk can
+reach down to about 0.2 V with the amplifier's mirror still saturated. A
+wide-swing NMOS mirror closes the stage, and the tail MNTk (1/2) is biased
+from NG. The amplifier is therefore biased from PG and NG of the core and
+follows its current over code and temperature. Each draws one tenth of the
+core current from VDD, through its two folding sources of I/20.
+
+While EN is low, the pfet MPHk holds Gk at VDD, so a copy that PG has turned
+off cannot leak through its cascode and Gk does not float at restart. MPCk,
+a pfet_01v8 of 5/5 used as a capacitor of about 0.16 pF from Gk to VDD, sets
+the amplifier's dominant pole. Xk follows Gk, so the gate capacitance of
+MPCRk is bootstrapped and cannot set that pole. MPCk is tied to VDD because
+Gk must follow the supply with PD. Without it the loop peaked by 17.2 dB at
+sf_cold and code 21 (the design notes, section 1.12, a schematic run made
+before commit 8b453d8).
+
+At sf_cold and code 21 G1 sits at 0.331 V, and the amplifier device with the
+least margin is MNK1A, 0.115 V above its saturation voltage. At ff_hot and
+code 10 it is MNM1A, 0.156 V above (the design notes, section 4.9,
+schematic runs made before commit 8b453d8).
+
+7.2 Performance
+---------------
+
+The regulated outputs are listed below beside the plain outputs, all from
+the same `signoff run signoff/shim_bias.toml` at commit 8b453d8. Blocks 1 to
+3 are extracted there, and both banks are schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 14 54
+   :widths: 30 23 23 24
+
+   * - Figure
+     - IRC1, IRC2
+     - IOUT1 to IOUT4
+     - Where
+   * - Change from the VDD/2 value, 0.2 V to VDD - 0.6 V
+     - 1.64e-5 % (rc_compliance)
+     - 0.043% (output_compliance)
+     - ss_cold -40 C, sf_cold
+   * - Same, on the bench of output_compliance
+     - 0.00024%
+     - 0.043%
+     - ss_cold, sf_cold
+   * - Output resistance at 1 Hz and VDD/2
+     - 460 GOhm to 1402 GOhm
+     - 0.177 GOhm to 0.215 GOhm (IOUT1)
+     - every corner, -40 C and 105 C
+   * - Line regulation, worst over every corner and trimmed code
+     - 0.136%
+     - 0.155%
+     - ss_cold code 21, fs_hot code 10, -40 C
+   * - Loop peaking, 0.2 pF and 10 pF
+     - 0 dB
+     - no loop
+     - every corner, code and temperature
+   * - Release after 20 us held at VDD
+     - 2.785 us
+     - not run
+     - ss_cold, -40 C
+
+The output resistance is read at 1 Hz, because 0.2 pF alone caps the
+magnitude at 0.8 GOhm at 1 kHz. Loop peaking is the rise of the response of
+Xk over PD above its 100 Hz value, and 0 dB means that it never rises above
+it at any point. The release time is set by the core rather than by the
+amplifier. Xk is back at PD within 0.6 us of the release, but PD itself has
+moved, and the current then settles on the core loop (the design notes,
+section 4.9, schematic runs made before commit 8b453d8).
+
+IRC1 and IRC2 have no rows of their own for line regulation, supply
+rejection, noise or drift. The line, compliance, start-up, restart,
+brown-out, mismatch and supply rejection benches measure all six outputs and
+give the worst of them. The drift bench prints the regulated outputs beside
+the plain ones, and the noise bench reads IOUT1 only (section 4.6). The planted fault that swaps the inputs of the first
+amplifier is caught by rc_compliance in the same run (100% at ff_hot,
+-40 C).
+
+8 Start-up and enable
+=====================
+
+8.1 Operation
+-------------
+
+A chain of four 0.42/20 pfets (MPU1 to MPU4, gates on VSS) carries a small
+pull-up current from node U into the diode MND (1/4). MNR (0.5/4) mirrors
+half of that current into the sense node S, against MPS, one 18/6 finger of
+the MPA geometry with its gate on PG. While the mirror is off, MNR holds S
+low, and the inverter MPKI and MNKI (0.5/0.5, supplied from U) drives the
+kick gate K high, so MNK (0.42/1) pulls PG down and starts the core. S rises
+once MPS carries more than half the pull-up current, which happens when the
+mirror carries about 1 uA to 2 uA whatever the absolute level of PG. K then
+falls within tens of nanoseconds and the kick stops before PG passes its
+operating point. The same path fires again after a supply dip that leaves
+the mirror off.
+
+While EN is low, MPE2 cuts U from VDD, MNE2 holds K low, MNE1 pulls NG to
+VSS and MPE1 pulls PG to VDD, so the core and every copy are off. In
+shim_rcbank MPH1 and MPH2 hold the cascode gates at VDD. When EN rises the
+start-up path runs as at power-up.
+
+8.2 Performance
+---------------
+
+The start-up figures below are the worst over every corner, -40 C and
+105 C and the trimmed codes, from `signoff run signoff/shim_bias.toml` at
+commit 8b453d8 (extracted). The peaks and settling cover all six outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 36
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Supply ramp end to every output at 90%
+     - 10 us
+     - 4.496 us
+     - ss_cold
+   * - Peak over final after the ramp
+     - 2
+     - 1.851
+     - ff_hot, code 10, -40 C
+   * - Peak over final after EN rises
+     - 2
+     - 1.912
+     - ff_hot, code 10, -40 C
+   * - Supply ramp end to every output within 1%
+     - 10 us
+     - 6.656 us
+     - ss_cold, -40 C
+   * - EN rising edge to every output at 90%
+     - 10 us
+     - 3.080 us
+     - ss_cold
+   * - Recovery from a 20 us supply dip
+     - 10 us
+     - 6.29 us
+     - sf_cold, dip to 1.07 V
+   * - Start-up block current with the core running
+     - 0.5 uA
+     - 0.339 uA
+     - ff_hot, 105 C
+   * - Kick gate K with the core running
+     - 50 mV
+     - 3.1e-5 mV
+     - fs_hot, 105 C
+
+The kick current that MNK sinks from PG with the core off is given with the
+start-up block's own run in section 9.1. The PG sense has two costs. Start-up
+is slower than with the start-up block of the first release, and the
+start-up block draws 0.339 uA at ff_hot and 105 C, above the 0.3 uA budget
+of the architecture but inside the 0.5 uA limit of startup_current. The
+design notes (section 1.11) record the three attempts that led to this
+circuit.
+
+9 Layout and area
+=================
+
+9.1 Drawn blocks
+----------------
+
+Each drawn block is placed and wired by one Magic Tcl script in layout/, and
+each has a sign-off configuration of its own. That configuration checks DRC
+in the kit's KLayout deck and in Magic's full rules and LVS against the
+schematic, and it runs the block's own rows on its extracted netlist.
+shim_startup and shim_cascode are extracted with capacitance only, and
+shim_core with wire resistance, so that the returns of RS, S0 and MN1 are
+seen. The figures below come from `signoff run signoff/CELL.toml` at commit
+8b453d8, and each of the three runs ended in SIGNOFF PASS. The areas are
+bounding boxes, held against the budgets of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 20 36
 
    * - Block
      - Area
      - Budget
-     - Matching
+     - Extraction
+     - Note
    * - shim_startup
-     - 482 um²
+     - 933.3 um²
      - 1,500 um²
-     - every device in its own guard ring
+     - capacitance only
+     - MPS, MND, MNR and the inverter of the PG sense, 129.6 fF of wiring
    * - shim_core
-     - 6,177 um²
+     - 6,187 um²
      - 10,000 um²
-     - MN1 centred among the eight MN2 copies with dummies, RS as 16
-       columns of four units with the segments interdigitated about the
-       centre and a dummy column at each end, RN as two matched strips
+     - wire resistance
+     - metal returns of RS, S0 and MN1
    * - shim_cascode
      - 7,369 um²
      - 9,000 um²
-     - MPA and MPB interleaved A B A B over B A B A with dummy fingers,
-       MPCA and MPCB each in a well tied to its source
+     - capacitance only
+     - PD brought out as a sixth port
+
+The rows of each block are listed below. The kick current is read with PG
+held 0.7 V below VDD and the core off, where no mirror device conducts at
+any corner, so that the PG sense does not stop the kick. The core rows come
+from its core_trim bench, which closes shim_core with two kit pfet_01v8
+devices of 40/4 and steps the code from 0 to 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 32
+
+   * - Block
+     - Row and limit
+     - Worst or range
+     - Where
+   * - shim_startup
+     - kick_current, at least 20 uA
+     - 45.0 uA (to 60.9 uA)
+     - ss_cold
+   * - shim_core
+     - drain_sensitivity, at most 1%
+     - 0.077%
+     - fs_hot
+   * - shim_core
+     - trim_step, every step from code 0 to 22 within 1.5% to 4.5%
+     - 1.83% to 3.88%
+     - ff_hot to fs_hot
+   * - shim_core
+     - trim_step_top, steps from code 22 to 31, reported
+     - 3.48% to 5.36%
+     - ss_cold to fs_hot
+   * - shim_core
+     - current_code0, 16 and 31, reported
+     - 6.60, 9.77 and 17.28 uA at tt
+     - 4.68 uA (ss_cold, code 0) to 25.21 uA (fs_hot, code 31)
+   * - shim_cascode
+     - copy_error, at most 1.5%
+     - 0.017%
+     - sf_cold
+
+trim_step gates the steps from code 0 to code 22, which hold the trim window
+of codes 8 to 22 of the architecture. The steps above code 22 follow
+R0 = 25 Ru and the core's law of about RS^-1.19. Of the 45 steps above
+code 22 (nine at each of the five corners) 17 exceed 4.5%, and the largest
+step at each corner lies between 5.00% (sf_cold) and 5.36% (fs_hot). They
+are reported and gate nothing. A larger R0 would hold every step within
+4.5% but move code 16 away from 10 uA. With wire resistance the core alone
+runs at 9.77 uA at code 16 and tt, 2.4% below the 10.01 uA that the same
+bench gives on the schematic (the design notes, section 3.12), while the
+rows of section 4 extract the core with capacitance only. The figures of
+trim_step, trim_step_top, drain_sensitivity and the three currents were read
+from `signoff run signoff/shim_core.toml --only spec`, a repeat of the spec
+check on the benches and layout of commit 8b453d8. The full run printed the
+same area and the same ranges of trim_step_top and the three currents.
+
+shim_rcbank is not drawn yet. It has no layout, DRC, LVS, area row or
+extracted run, and its budget of 9,500 um² is not yet checked. No drawn
+block has edge pins or rails yet (the review of the first release,
+finding E3).
+
+9.2 Matching
+------------
+
+The placement of each drawn block is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Matching and wiring
+   * - shim_startup
+     - Every device in its own guard ring. MPU as four 0.42/20 strips
+       joined end to end, MPS beside the chain, MND and MNR under it, and
+       the inverter MPKI and MNKI stacked like the enable inverter. Every
+       source, drain and return runs in metal1 or metal2
+   * - shim_core
+     - MN1 in the middle of the eight MN2 copies with a dummy at each end.
+       RS as 16 columns of four units with a dummy column at each end, and
+       no dummy rows. RN as two strips between dummies. The foot of RS, the
+       low side of S0 and the source of MN1 return to the VSS pin through a
+       metal2 trunk and metal3 risers, the rings are strapped in metal1, and
+       every via on a current path has at least two by two cuts
+   * - shim_cascode
+     - MPA and MPB as two rows of two-finger units in the order A B A B
+       over B A B A, with a dummy finger at each row end. MPCA and MPCB
+       each in a well tied to its source, RC as three strips, and the drain
+       of MPA brought out as PD
+
+The RS segments are placed about the centre of the array, except the single
+unit of bit 0. `make centroids` reads the unit positions from the GDS of
+shim_core, whose layout is the same at commit 8b453d8 as at a134a4a, and
+gives the offsets below from the array centre (x = 50.440 um,
+y = 44.400 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Segment
+     - Units
+     - Centroid offset, x and y
+   * - R0 (fixed)
+     - 25
+     - +0.124 um, +0.137 um
+   * - R4 (bit 4)
+     - 16
+     - 0, 0
+   * - R3 (bit 3)
+     - 8
+     - 0, 0
+   * - R2 (bit 2)
+     - 4
+     - 0, 0
+   * - R1 (bit 1)
+     - 2
+     - 0, 0
+   * - R00 (bit 0)
+     - 1
+     - -3.105 um, -3.415 um
+   * - Dummies
+     - 8
+     - 0, 0
+
+Bits 4 to 1 sit exactly about the centre and the fixed part within 0.14 um
+of it. Bit 0 is a single unit, so it can only sit next to the centre, on one
+of the four units around it.
+
+9.3 Layout pictures
+-------------------
+
+The pictures below are generated from the layouts by scripts/layout_png.py
+(`make pictures`). The picture of shim_core was drawn at commit a134a4a,
+whose core layout is unchanged at 8b453d8, and those of shim_startup and
+shim_cascode at commit 8b453d8.
 
 .. figure:: plots/shim_core_layout.png
 
-   Layout of shim_core, generated by scripts/layout_png.py
+   Layout of shim_core
 
 .. figure:: plots/shim_cascode_layout.png
 
-   Layout of shim_cascode, generated by scripts/layout_png.py
+   Layout of shim_cascode
 
 .. figure:: plots/shim_startup_layout.png
 
-   Layout of shim_startup, generated by scripts/layout_png.py
+   Layout of shim_startup
 
-8 Typical curves
-================
+10 Typical curves
+=================
 
-The curves below are drawn by scripts/plots.tcl (`make plots`) from
-`signoff sim` runs with blocks 1 to 3 extracted and the schematic output
-bank, and each names its corners in its footnote.
+The curves below were drawn by scripts/plots.tcl (`make plots`) at commit
+8c68fb2, from `signoff sim` runs of the first release with blocks 1 to 3
+extracted (capacitance only) and the schematic output bank. They show the
+four plain outputs only, with the start-up block of the first release, and
+they have not been drawn again for this release. The start-up and brown-out
+curves therefore show the overshoot that the present start-up block limits
+(section 8). Each names its corners in its footnote.
 
 .. figure:: plots/trim_sweep.png
 
@@ -561,11 +1464,11 @@ bank, and each names its corners in its footnote.
 
 .. figure:: plots/startup.png
 
-   Start-up after a 5 us supply ramp
+   Start-up after a 5 us supply ramp, first release
 
 .. figure:: plots/brownout.png
 
-   Recovery from a 20 us supply dip to 1.07 V at ss_cold
+   Recovery from a 20 us supply dip to 1.07 V at ss_cold, first release
 
 .. figure:: plots/mismatch_spread.png
 

@@ -196,9 +196,9 @@ proc corner_temp {header} {
     return $temp
 }
 
-proc run_checks {fit_folder out_folder} {
-    global root check_low_corners check_low_vdds check_low_codes check_knee_codes check_knee_vdds
-    global check_headrooms check_sweep_codes
+# Model cards of the fit, the output folder and the model compiled into it
+proc prepare {fit_folder out_folder} {
+    global root
     set cards [lsort [glob -nocomplain -directory $fit_folder */shim_bias_*.lib]]
     if {[llength $cards] == 0} {
         error "no model card in $fit_folder"
@@ -207,6 +207,13 @@ proc run_checks {fit_folder out_folder} {
     set out_folder [file normalize $out_folder]
     set osdi [file join $out_folder shim_bias.osdi]
     exec openvaf [file join $root model shim_bias.va] -o $osdi 2>@1
+    return [list $cards $out_folder $osdi]
+}
+
+proc run_checks {fit_folder out_folder} {
+    global root check_low_corners check_low_vdds check_low_codes check_knee_codes check_knee_vdds
+    global check_headrooms check_sweep_codes
+    lassign [prepare $fit_folder $out_folder] cards out_folder osdi
     set prelude [list "pre_osdi $osdi"]
     set load [file join $root benches load.spice]
     set report {}
@@ -347,14 +354,7 @@ try {
     if {$fit_folder eq "" || $out_folder eq ""} {
         error "usage: tclsh scripts/grid.tcl FIT_FOLDER OUT_FOLDER"
     }
-    set cards [lsort [glob -nocomplain -directory $fit_folder */shim_bias_*.lib]]
-    if {[llength $cards] == 0} {
-        error "no model card in $fit_folder"
-    }
-    file mkdir $out_folder
-    set out_folder [file normalize $out_folder]
-    set osdi [file join $out_folder shim_bias.osdi]
-    exec openvaf [file join $root model shim_bias.va] -o $osdi 2>@1
+    lassign [prepare $fit_folder $out_folder] cards out_folder osdi
 
     set table   [list [format "%-8s %5s %5s %4s %6s %12s" corner temp vdd code vout iout1_ua]]
     set summary [list [format "%-8s %4s %12s %12s %12s %12s %12s" corner code \
