@@ -204,8 +204,9 @@ C {devices/lab_wire.sym} 1160 250 0 0 {name=l7 sig_type=std_logic lab=K}
 T {cuts the MPU supply when off} 740 -300 0 0 0.2 0.2 {}
 T {0.42/20, four in series with their gates
 on VSS, so a half-charged NG cannot
-starve the pull-up. Idle 0.21 uA at
-ff_hot and 105 C (R2, C4)} 740 -150 0 0 0.2 0.2 {}
+starve the pull-up. The chain, MND and
+MNR idle at 0.34 uA at ff_hot and 105 C
+(R2, C4, E8)} 740 -150 0 0 0.2 0.2 {}
 T {MND 1/4 takes the pull-up current,
 MNR 0.5/4 sinks half of it from S} 440 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 310 0 0 {name=MNR
