@@ -23,6 +23,7 @@ set final_stop    40e-6
 set step          20n
 set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank}
 set outputs       {{IOUT1 vm1} {IOUT2 vm2} {IOUT3 vm3} {IOUT4 vm4} {IRC1 vmr1} {IRC2 vmr2}}
+set ammeters      [lmap output $outputs {format i(%s) [lindex $output 1]}]
 set codes         $shim::trim::codes
 
 # ============================================================================
@@ -47,7 +48,7 @@ proc fail_figure {code reason} {
 # integrate with Gear, because trapezoidal integration rings on the output
 # loads and reads as an output that never settles.
 proc deck {title preamble level trim stop control} {
-    global ramp_end step root outputs
+    global ramp_end step root ammeters
     join [list \
         $title \
         $preamble \
@@ -65,7 +66,7 @@ proc deck {title preamble level trim stop control} {
         ".include [file join $root benches outputs.spice]" \
         ".include [file join $root benches regulated.spice]" \
         "" \
-        ".save [join [lmap output $outputs {format i(%s) [lindex $output 1]}]]" \
+        ".save [join $ammeters]" \
         ".options method=gear" \
         ".control" \
         "tran $step [seconds $stop] 0 $step" \
@@ -160,7 +161,7 @@ try {
         ".temp $sweep_temp" \
         ".param vsweep=$sweep_vdd"] \n] \
         {vsweep} [join $bits \n] $sweep_stop [join [list \
-        "let imean = ([join [lmap output $outputs {format i(%s) [lindex $output 1]}] { + }]) / [llength $outputs]" \
+        "let imean = ([join $ammeters { + }]) / [llength $ammeters]" \
         {*}$measures] \n]]
 
     set started [clock milliseconds]
