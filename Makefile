@@ -37,7 +37,7 @@ check-generated:
 
 XSCHEM      ?= xschem
 NETLIST_DIR := build/netlist
-CELLS       := shim_startup shim_core shim_cascode shim_outbank shim_rcbank
+CELLS       := shim_startup shim_core shim_cascode shim_outbank shim_rcbank shim_sinkbank
 NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 PORTS_shim_startup := VDD VSS EN PG NG
@@ -45,6 +45,7 @@ PORTS_shim_core    := VSS NG NC PC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 PORTS_shim_cascode := VDD VSS PG PC NC PD
 PORTS_shim_outbank := VDD PG PC IOUT1 IOUT2 IOUT3 IOUT4
 PORTS_shim_rcbank  := VDD VSS EN PG PC PD NG NC IRC1 IRC2
+PORTS_shim_sinkbank := VDD VSS EN PG PC ISNK1 ISNK2 ISNK3 ISNK4
 
 .PHONY: netlist
 netlist: $(NETLISTS)

@@ -22,8 +22,10 @@ ren  vramp en  1k
 * IOUT1 to IOUT3 and the regulated outputs drive the bench load. IOUT4
 * drives a diode sized like the core's MN1, with the kit symbol's junction
 * areas for one finger.
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
++ isnk1 isnk2 isnk3 isnk4 shim_bias
 .include benches/regulated.spice
+.include benches/sinks.spice
 
 vm1 out1 load1 0
 vm2 out2 load2 0

@@ -25,9 +25,10 @@ ren  vramp en  1k
 * the loop is well damped, and rises above its low-frequency value where
 * the loop has a complex pole pair.
 xdut vdd 0 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
-+ pg pc nc ng shim_bias_split
++ isnk1 isnk2 isnk3 isnk4 pg pc nc ng shim_bias_split
 .include benches/outputs.spice
 .include benches/regulated.spice
+.include benches/sinks.spice
 
 iinjng 0 ng dc 0 ac 1
 iinjpg 0 pg dc 0 ac 0

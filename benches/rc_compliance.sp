@@ -22,8 +22,10 @@ ren  vramp en  1k
 * IRC1 and IRC2 hang on one source, so both are swept at once. The row asks
 * for 0.01%, about 1 nA, which is finer than a transient's tolerances, so
 * the outputs are read from a DC sweep.
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
++ isnk1 isnk2 isnk3 isnk4 shim_bias
 .include benches/outputs.spice
+.include benches/sinks.spice
 
 vmr1   irc1  sweep 0
 vmr2   irc2  sweep 0

@@ -27,9 +27,10 @@ ren  vramp en  1k
 * regulated loop's closed-loop gain, flat near 1 while the loop is well
 * damped and rising above 1 where it has a complex pole pair.
 xdut vdd 0 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
-+ pg pc nc ng shim_bias_split
++ isnk1 isnk2 isnk3 isnk4 pg pc nc ng shim_bias_split
 .include benches/outputs.spice
 .include benches/regulated.spice
+.include benches/sinks.spice
 
 cloadr1 loadr1 0 {max(cload - 0.2e-12, 1e-18)}
 cloadr2 loadr2 0 {max(cload - 0.2e-12, 1e-18)}

@@ -23,9 +23,11 @@ ren  vramp en  1k
 
 * IRC1 and IRC2 are held at VDD from 40 us to 60 us, after the reference has
 * settled. Holding drives Xk to VDD and each amplifier's output to its floor.
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
++ isnk1 isnk2 isnk3 isnk4 shim_bias
 .include benches/outputs.spice
 .include benches/regulated.spice
+.include benches/sinks.spice
 
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 vhold  control 0      pwl(0 0 40u 0 40.001u 1 60u 1 60.001u 0)

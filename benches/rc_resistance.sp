@@ -22,7 +22,8 @@ ren  vramp en  1k
 * IRC1, IRC2 and IOUT1 sit at VDD/2 on sources of their own, and each is
 * driven in turn. The resistance is read at 1 Hz, because 0.2 pF alone
 * would cap its magnitude at 0.8 GOhm at 1 kHz.
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
++ isnk1 isnk2 isnk3 isnk4 shim_bias
 
 vm1 out1 0  {vdd/2}
 vm2 out2 load2 0

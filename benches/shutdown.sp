@@ -31,9 +31,11 @@ ren   venable en      1k
 * Reference and loads
 * ============================================================================
 
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
++ isnk1 isnk2 isnk3 isnk4 shim_bias
 .include benches/outputs.spice
 .include benches/regulated.spice
+.include benches/sinks.spice
 
 .control
 set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )

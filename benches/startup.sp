@@ -24,9 +24,10 @@ ren  vramp en  1k
 vmsup vdd   vddsu 0
 vmsun vsssu 0     0
 xdut vdd 0 vddsu vsssu en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
-+ pg pc nc ng shim_bias_split
++ isnk1 isnk2 isnk3 isnk4 pg pc nc ng shim_bias_split
 .include benches/outputs.spice
 .include benches/regulated.spice
+.include benches/sinks.spice
 
 .control
 set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
