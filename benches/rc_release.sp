@@ -35,8 +35,8 @@ shold1 loadr1  vdd    control 0 hold
 shold2 loadr2  vdd    control 0 hold
 
 .control
-set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 vms1 vms2 vms3 vms4 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vms1) i(vms2) i(vms3) i(vms4)
 tran 20n 80u 0 20n
 
 * ============================================================================

@@ -20,7 +20,9 @@ shim-bias shutdown supply current bench
 
 * Enable follows the supply ramp and falls at 40 us with a 1 ns edge. The
 * ammeter sits after rsup at the supply pin, which also feeds the start-up
-* block. The DC values hold the shut-down state for the operating point.
+* block. The sink loads hang on the same node, so their leakage into the
+* shut-down sinks is counted too. The DC values hold the shut-down state for
+* the operating point.
 vsup  vramp   0       dc {vdd} pwl(0 0 5u {vdd})
 rsup  vramp   vsupply 1
 vmsup vsupply vdd     0
@@ -38,8 +40,8 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 .include benches/sinks.spice
 
 .control
-set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vmsup) v(vdd) v(xdut.pg) v(xdut.ng)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 vms1 vms2 vms3 vms4 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vms1) i(vms2) i(vms3) i(vms4) i(vmsup) v(vdd) v(xdut.pg) v(xdut.ng)
 
 * Results live in the const plot, because the operating point below opens
 * a new plot. vector(n) counts up from 0, so every slot is cleared to 0,
@@ -87,6 +89,7 @@ op
 let results[3] = (v(vdd) - v(xdut.pg) lt 0.02) * (v(xdut.ng) lt 0.02)
 +              * (abs(i(vm1)) lt 1e-6) * (abs(i(vm2)) lt 1e-6) * (abs(i(vm3)) lt 1e-6) * (abs(i(vm4)) lt 1e-6)
 +              * (abs(i(vmr1)) lt 1e-6) * (abs(i(vmr2)) lt 1e-6)
++              * (abs(i(vms1)) lt 1e-6) * (abs(i(vms2)) lt 1e-6) * (abs(i(vms3)) lt 1e-6) * (abs(i(vms4)) lt 1e-6)
 let results[4] = i(vmsup)
 
 * ============================================================================

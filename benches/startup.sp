@@ -30,8 +30,8 @@ xdut vdd 0 vddsu vsssu en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1
 .include benches/sinks.spice
 
 .control
-set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vmsup) i(vmsun) v(xdut.xstartup.k)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 vms1 vms2 vms3 vms4 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vms1) i(vms2) i(vms3) i(vms4) i(vmsup) i(vmsun) v(xdut.xstartup.k)
 tran 20n 40u 0 20n
 
 * ============================================================================
