@@ -14,18 +14,24 @@ source [file join $root scripts model.tcl]
 # Output pins of the top level after TRIM0, in order, each with its
 # ammeter, its gain and knee keys on the model card, and the headroom at
 # which it sits in the fit's code windows ({} for a load). A knee key of {}
-# is the plain outputs' shared knee.
+# is the plain outputs' shared knee. A sink's headroom is its own voltage
+# above VSS, and its ammeter reads the current into its pin.
 set outputs {
-    {IOUT1  vm1  gain1  {}  0.05}
-    {IOUT2  vm2  gain2  {}  0.15}
-    {IOUT3  vm3  gain3  {}  {}}
-    {IOUT4  vm4  gain4  {}  {}}
-    {IRC1   vmr1 gain_rc1  _rc1  0.05}
-    {IRC2   vmr2 gain_rc2  _rc2  0.15}
+    {IOUT1  vm1  gain1      {}    0.05}
+    {IOUT2  vm2  gain2      {}    0.15}
+    {IOUT3  vm3  gain3      {}    {}}
+    {IOUT4  vm4  gain4      {}    {}}
+    {IRC1   vmr1 gain_rc1   _rc1  0.05}
+    {IRC2   vmr2 gain_rc2   _rc2  0.15}
+    {ISNK1  vms1 gain_snk1  _snk  0.1}
+    {ISNK2  vms2 gain_snk2  _snk  {}}
+    {ISNK3  vms3 gain_snk3  _snk  {}}
+    {ISNK4  vms4 gain_snk4  _snk  {}}
 }
 
-# output pins of the model, in its order
-set model_pins {IOUT1 IOUT2 IOUT3 IOUT4 IRC1 IRC2}
+# output pins of the model, in its order, and those that sink current
+set model_pins {IOUT1 IOUT2 IOUT3 IOUT4 IRC1 IRC2 ISNK1 ISNK2 ISNK3 ISNK4}
+set sink_pins  {ISNK1 ISNK2 ISNK3 ISNK4}
 
 set fit_temps     {-40 27 105}
 set fit_codes     {0 31}
@@ -33,6 +39,8 @@ set line_code     16
 set line_supplies {1.62 1.8 1.98}
 set compliance_low      0.2
 set compliance_headroom 0.6
+set sink_low            0.35
+set sink_headroom       0.2
 
 # Supplies of the floor windows for codes 0 and 31 at each fit temperature,
 # each pair on the ramp of the floor at every corner.
@@ -57,7 +65,7 @@ set settle_pct    0.1
 set current_low   1e-6
 set current_high  50e-6
 set failing_pct   100
-set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank}
+set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank shim_sinkbank}
 set va_source     [file join $root model shim_bias.va]
 
 # ============================================================================
@@ -148,22 +156,40 @@ proc stimulus {windows pins} {
     return [list [join $lines \n] $ends]
 }
 
+# Voltage of an output pin at a headroom, below the supply for a source
+# and above VSS for a sink
+proc pin_voltage {pin headroom vdd} {
+    if {$pin in $::sink_pins} {
+        return $headroom
+    }
+    expr {$vdd - $headroom}
+}
+
 # Ammeter and load or source of each listed output, and the pins left idle
-# on loads. A pin in sourced goes to its source, every other one to a load.
+# on loads. A pin in sourced goes to its source, every other one to a load,
+# which for a sink is the PMOS diode from the supply of benches/sinks.spice.
+# Every ammeter reads a working output as positive.
 proc output_lines {rows sourced {idle {}}} {
     set lines {}
     foreach row $rows {
         lassign $row pin meter
         set node [string tolower $pin]
+        set sink [expr {$pin in $::sink_pins}]
         if {$pin in $sourced} {
-            lappend lines "$meter $node set_$node 0"
+            lappend lines [expr {$sink ? "$meter set_$node $node 0" : "$meter $node set_$node 0"}]
+        } elseif {$sink} {
+            lappend lines "$meter load_$node $node 0" "xload_$node vdd load_$node shim_sink_load"
         } else {
             lappend lines "$meter $node load_$node 0" "xload_$node load_$node 0 shim_load"
         }
     }
     foreach pin $idle {
         set node [string tolower $pin]
-        lappend lines "xload_$node $node 0 shim_load"
+        if {$pin in $::sink_pins} {
+            lappend lines "xload_$node vdd $node shim_sink_load"
+        } else {
+            lappend lines "xload_$node $node 0 shim_load"
+        }
     }
     join $lines \n
 }
@@ -302,9 +328,16 @@ try {
     set pins     [lmap row $outputs {lindex $row 0}]
     set meters   [lmap row $outputs {lindex $row 1}]
     set sourced  [lmap row $outputs {if {[lindex $row 4] eq ""} continue; lindex $row 0}]
-    set loaded   [lmap row $outputs {if {[lindex $row 4] ne ""} continue; lindex $row 0}]
-    if {[llength $sourced] == 0 || [llength $loaded] == 0} {
-        error "the fit needs at least one output in the knee and one on a load"
+    set source_pins [lmap pin $pins {if {$pin in $sink_pins} continue; set pin}]
+    set sinks       [lmap pin $pins {if {$pin ni $sink_pins} continue; set pin}]
+    set loaded      [lmap pin $source_pins {if {$pin in $sourced} continue; set pin}]
+    set probe      [lindex [lmap pin $sourced {if {$pin in $sink_pins} continue; set pin}] 0]
+    set sink_probe [lindex [lmap pin $sourced {if {$pin ni $sink_pins} continue; set pin}] 0]
+    if {$probe eq "" || [llength $loaded] == 0} {
+        error "the fit needs at least one source in the knee and one on a load"
+    }
+    if {[llength $sinks] && $sink_probe eq ""} {
+        error "the fit needs at least one sink in the knee"
     }
     foreach pin $pins {
         if {$pin ni $model_pins} {
@@ -314,16 +347,30 @@ try {
     set nodes [lmap pin $pins {string tolower $pin}]
     set dut   "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 [join $nodes] shim_bias"
     set vdd_nom $shim::model::vdd_nom
-    set probe [lindex $sourced 0]
 
-    # The code windows put each sourced output at its headroom below the
-    # rail, while the loaded outputs give the core current.
+    # The code windows put each sourced output at its headroom, while the
+    # loaded sources give the core current.
     set knee_volts {}
     foreach row $outputs {
         lassign $row pin meter gain_key knee_key headroom
         if {$headroom ne ""} {
-            dict set knee_volts $pin [expr {$vdd_nom - $headroom}]
+            dict set knee_volts $pin [pin_voltage $pin $headroom $vdd_nom]
         }
+    }
+
+    # The slope windows put each probe at the near and far ends of its
+    # compliance window, as headrooms.
+    set slope_probes [list [list $probe lambda $compliance_headroom \
+        [expr {$vdd_nom - $compliance_low}]]]
+    if {$sink_probe ne ""} {
+        lappend slope_probes [list $sink_probe lambda_snk $sink_low [expr {$vdd_nom - $sink_headroom}]]
+    }
+    set near_volts {}
+    set far_volts  {}
+    foreach slope_probe $slope_probes {
+        lassign $slope_probe pin slope_key near far
+        dict set near_volts $pin [pin_voltage $pin $near $vdd_nom]
+        dict set far_volts  $pin [pin_voltage $pin $far $vdd_nom]
     }
 
     set started [clock milliseconds]
@@ -344,9 +391,8 @@ try {
             foreach vdd $line_supplies {
                 lappend windows [list line$vdd $line_code $vdd {}]
             }
-            lappend windows [list low $line_code $vdd_nom [list $probe $compliance_low]]
-            lappend windows [list high $line_code $vdd_nom \
-                [list $probe [expr {$vdd_nom - $compliance_headroom}]]]
+            lappend windows [list near $line_code $vdd_nom $near_volts]
+            lappend windows [list far $line_code $vdd_nom $far_volts]
         }
         lassign [stimulus $windows $sourced] sources ends
         lassign [window_measures $ends [list {*}$meters vsup]] measures wanted
@@ -372,14 +418,21 @@ try {
     # ========================================================================
 
     # Every output is flat in the nominal line window, so each gain is its
-    # output over their mean there.
+    # output over the mean of the sources there. The sink bank copies the
+    # core through a mirror of its own, so its sinks take no part in the
+    # core, line and floor fits.
     set at_nominal [lindex $fit_temps [lsearch -exact -real $fit_temps $shim::model::tnom]]
     if {$at_nominal eq ""} {
         error "no fit temperature at $shim::model::tnom C"
     }
     set nominal [dict get $measured $at_nominal line$vdd_nom]
-    set mean    [expr {[tcl::mathop::+ {*}[lrange $nominal 0 end-1]] / [llength $pins]}]
-    set gains   [dict create]
+    set mean 0.0
+    foreach pin $pins value [lrange $nominal 0 end-1] {
+        if {$pin in $source_pins} {
+            set mean [expr {$mean + $value / [llength $source_pins]}]
+        }
+    }
+    set gains [dict create]
     foreach pin $pins value [lrange $nominal 0 end-1] {
         dict set gains $pin [expr {$value / $mean}]
     }
@@ -424,7 +477,7 @@ try {
     lassign [shim::model::temperature_law $spec_points] i_spec tc1_spec tc2_spec
 
     set line [shim::model::line_slope [lmap vdd $line_supplies {
-        list $vdd [apply $core_of [dict get $measured $at_nominal line$vdd] $pins]}]]
+        list $vdd [apply $core_of [dict get $measured $at_nominal line$vdd] $source_pins]}]]
 
     set parameters [dict create \
         r_unit $r_unit tc1_unit $tc1_unit tc2_unit $tc2_unit \
@@ -442,7 +495,7 @@ try {
         set points {}
         foreach code $fit_codes {
             foreach vdd [dict get $floor_supplies $fit_temp $code] {
-                set current [apply $core_of [dict get $measured $fit_temp floor${code}_$vdd] $pins]
+                set current [apply $core_of [dict get $measured $fit_temp floor${code}_$vdd] $source_pins]
                 set reference [dict get $flat $fit_temp $code]
                 lappend points [list $code $reference $vdd \
                     [shim::model::floor_fraction $vdd $current $reference $line]]
@@ -470,32 +523,40 @@ try {
 
     # Each knee key takes its points from the outputs that carry it, at
     # codes 0 and 31, read against the flat current that the output slope
-    # gives at the point's own voltage. A key with two headrooms finds its
-    # own sharpness, and one with a single headroom takes the plain one.
-    set knee_keys {}
+    # of its kind gives at the point's own voltage. A key with two headrooms
+    # finds its own sharpness, and one with a single headroom takes the
+    # plain one.
+    set knee_keys  {}
+    set slope_keys [dict create]
     foreach row $outputs {
         lassign $row pin meter gain_key knee_key headroom
         if {$headroom ne "" && $knee_key ni $knee_keys} {
             lappend knee_keys $knee_key
         }
+        set slope_key [expr {$pin in $sink_pins ? "lambda_snk" : "lambda"}]
+        if {[dict exists $slope_keys $knee_key] && [dict get $slope_keys $knee_key] ne $slope_key} {
+            error "knee key '$knee_key' is shared by sources and sinks"
+        }
+        dict set slope_keys $knee_key $slope_key
     }
     if {"" ni $knee_keys} {
         error "no plain output sits in the knee"
     }
     set knee_keys [linsert [lsearch -all -inline -not -exact $knee_keys {}] 0 {}]
 
-    set fit_knees {{lambda} {
+    set fit_knees {{slopes} {
         upvar 1 outputs outputs fit_temps fit_temps fit_codes fit_codes measured measured \
-            flat flat gains gains knee_keys knee_keys pins pins
+            flat flat gains gains knee_keys knee_keys pins pins slope_keys slope_keys
         set laws [dict create]
         foreach fit_temp $fit_temps {
             set sharp_plain {}
             foreach knee_key $knee_keys {
+                set slope [dict get $slopes [dict get $slope_keys $knee_key]]
                 set scales {}
                 set sharps {}
                 foreach code $fit_codes {
                     set points [knee_points $outputs $pins $gains [dict get $measured $fit_temp code$code] \
-                        [dict get $flat $fit_temp $code] $lambda $knee_key]
+                        [dict get $flat $fit_temp $code] $slope $knee_key]
                     set headrooms [lsort -unique -real [lmap point $points {lindex $point 0}]]
                     if {[llength $headrooms] >= 2} {
                         lassign [shim::model::knee_fit $points] scale sharp
@@ -514,7 +575,7 @@ try {
                 set scales {}
                 foreach code $fit_codes {
                     set points [knee_points $outputs $pins $gains [dict get $measured $fit_temp code$code] \
-                        [dict get $flat $fit_temp $code] $lambda $knee_key]
+                        [dict get $flat $fit_temp $code] $slope $knee_key]
                     lappend scales [lindex [shim::model::knee_fit $points $sharp] 0]
                 }
                 lassign [shim::model::knee_power \
@@ -535,38 +596,54 @@ try {
         return $result
     }}
 
-    # The output slope is read from the probe output at both ends of the
-    # compliance window, first as it stands and then with the knee's own
-    # small share at those headrooms taken out.
-    set probe_index [lsearch -exact $pins $probe]
-    set low_current  [lindex [dict get $measured $at_nominal low] $probe_index]
-    set high_current [lindex [dict get $measured $at_nominal high] $probe_index]
-    set mid_current  [lindex $nominal $probe_index]
-    set lambda [shim::model::output_slope $compliance_low $low_current \
-        [expr {$vdd_nom - $compliance_headroom}] $high_current [expr {$vdd_nom / 2}] $mid_current]
+    # Each kind's output slope is read from its probe at the near and far
+    # ends of its compliance window and at VDD/2, first as it stands and
+    # then with the knee's own small share at those headrooms taken out. A
+    # headroom h enters output_slope as the voltage vdd_nom - h of a source.
+    set line_flat [apply $core_of $nominal $source_pins]
+    set read_slopes {{knees} {
+        upvar 1 slope_probes slope_probes outputs outputs pins pins measured measured \
+            at_nominal at_nominal vdd_nom vdd_nom line_flat line_flat
+        set slopes [dict create]
+        foreach slope_probe $slope_probes {
+            lassign $slope_probe pin slope_key near far
+            set index    [lsearch -exact $pins $pin]
+            set knee_key [lindex [lsearch -exact -inline -index 0 $outputs $pin] 3]
+            set points   {}
+            foreach window [list far near line$vdd_nom] headroom [list $far $near [expr {$vdd_nom / 2}]] {
+                set current [lindex [dict get $measured $at_nominal $window] $index]
+                if {[dict size $knees]} {
+                    set scale [expr {[dict get $knees v_knee$knee_key]
+                        * pow($line_flat / $shim::model::i_knee, [dict get $knees knee_exp$knee_key])}]
+                    set current [expr {$current / [shim::model::knee_value $headroom $scale \
+                        [dict get $knees knee_sharp$knee_key]]}]
+                }
+                lappend points [expr {$vdd_nom - $headroom}] $current
+            }
+            dict set slopes $slope_key [shim::model::output_slope {*}$points]
+        }
+        return $slopes
+    }}
     try {
-        set knees [apply $fit_knees $lambda]
-        set line_flat [apply $core_of $nominal $pins]
-        set scale [expr {[dict get $knees v_knee] * pow($line_flat / $shim::model::i_knee, [dict get $knees knee_exp])}]
-        set sharp [dict get $knees knee_sharp]
-        set share {{headroom} {
-            upvar 1 scale scale sharp sharp
-            shim::model::knee_value $headroom $scale $sharp
-        }}
-        set lambda [shim::model::output_slope \
-            $compliance_low [expr {$low_current / [apply $share [expr {$vdd_nom - $compliance_low}]]}] \
-            [expr {$vdd_nom - $compliance_headroom}] \
-            [expr {$high_current / [apply $share $compliance_headroom]}] \
-            [expr {$vdd_nom / 2}] [expr {$mid_current / [apply $share [expr {$vdd_nom / 2}]]}]]
-        set knees [apply $fit_knees $lambda]
+        set slopes [apply $read_slopes {}]
+        set knees  [apply $fit_knees $slopes]
+        set slopes [apply $read_slopes $knees]
+        set knees  [apply $fit_knees $slopes]
     } trap {SHIM MODEL FIT} {message} {
         fail_figure "output knee: $message"
     }
-    dict set parameters lambda $lambda
-    set parameters [dict merge $parameters $knees]
+    set parameters [dict merge $parameters $slopes $knees]
 
+    # The supply feeds the sources and the sinks on their loads, but not a
+    # sink held by its own source.
+    set drawn 0.0
+    foreach pin $pins value [lrange $nominal 0 end-1] {
+        if {$pin ni $sink_pins || $pin ni $sourced} {
+            set drawn [expr {$drawn + $value}]
+        }
+    }
     set supply [expr {-[lindex $nominal end]}]
-    dict set parameters supply_ratio [expr {($supply - [llength $pins] * $mean) / $mean}]
+    dict set parameters supply_ratio [expr {($supply - $drawn) / $mean}]
     if {[dict get $parameters supply_ratio] < 0} {
         error "supply current [format %.4g $supply] A is less than the outputs'"
     }
@@ -595,7 +672,7 @@ try {
     }
     set transistors [window_currents $result [llength $windows] $meters "transistors"]
 
-    # The model's pins that the top level does not have yet sit on loads.
+    # Any pin of the model that the top level lacks sits on a load.
     set model_includes [join [list ".include $header" ".include $load" \
         ".include [file join $folder shim_bias_$corner.lib]"] \n]
     set idle      [lmap pin $model_pins {if {$pin in $pins} continue; set pin}]
@@ -613,19 +690,34 @@ try {
     # Figure
     # ========================================================================
 
-    set rows  {}
-    set table {}
+    set rows      {}
+    set sink_rows {}
+    set table     {}
+    set shown     [list [lindex $source_pins 0] {*}[lrange $sinks 0 0]]
     foreach window $windows transistor $transistors model $models {
+        set line [format %-16s [lindex $window 0]]
         foreach pin $pins value $transistor fitted $model {
-            lappend rows [list "[lindex $window 0], $pin" $fitted $value]
+            set row [list "[lindex $window 0], $pin" $fitted $value]
+            lappend rows $row
+            if {$pin in $sink_pins} {
+                lappend sink_rows $row
+            }
+            if {$pin in $shown} {
+                append line [format " %12.6g %12.6g" $value $fitted]
+            }
         }
-        lappend table [format "%-16s %12.6g %12.6g" [lindex $window 0] [lindex $transistor 0] [lindex $model 0]]
+        lappend table $line
     }
     write_text [file join $folder comparison.txt] [join [list \
-        "# [lindex $pins 0] at corner $corner, $temp C: window, transistors (A), model (A)" {*}$table] \n]
+        "# [join $shown { and }] at corner $corner, $temp C: window, then transistors (A) and model (A) of each" \
+        {*}$table] \n]
 
     lassign [shim::model::worst $rows] error_pct where
     puts stderr "model: worst at $where"
+    if {[llength $sink_rows]} {
+        lassign [shim::model::worst $sink_rows] sink_pct sink_where
+        puts stderr [format "model: worst sink %.4f %% at %s" $sink_pct $sink_where]
+    }
     puts [format "error_pct = %.4f" $error_pct]
 
 } on error {message} {

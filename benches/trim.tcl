@@ -21,8 +21,9 @@ set average       2e-6
 set settle        5e-6
 set final_stop    40e-6
 set step          20n
-set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank}
-set outputs       {{IOUT1 vm1} {IOUT2 vm2} {IOUT3 vm3} {IOUT4 vm4} {IRC1 vmr1} {IRC2 vmr2}}
+set leaf_cells    {shim_startup shim_core shim_cascode shim_outbank shim_rcbank shim_sinkbank}
+set outputs       {{IOUT1 vm1} {IOUT2 vm2} {IOUT3 vm3} {IOUT4 vm4} {IRC1 vmr1} {IRC2 vmr2}
+                   {ISNK1 vms1} {ISNK2 vms2} {ISNK3 vms3} {ISNK4 vms4}}
 set ammeters      [lmap output $outputs {format i(%s) [lindex $output 1]}]
 set codes         $shim::trim::codes
 
@@ -44,7 +45,7 @@ proc fail_figure {code reason} {
 }
 
 # Both decks ramp the supply to the given level, set the trim pins, load
-# the four outputs and run one transient before their control lines. They
+# every output and run one transient before their control lines. They
 # integrate with Gear, because trapezoidal integration rings on the output
 # loads and reads as an output that never settles.
 proc deck {title preamble level trim stop control} {
@@ -62,9 +63,11 @@ proc deck {title preamble level trim stop control} {
         $trim \
         "" \
         "* reference and loads" \
-        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2 shim_bias" \
+        "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2" \
+        "+ isnk1 isnk2 isnk3 isnk4 shim_bias" \
         ".include [file join $root benches outputs.spice]" \
         ".include [file join $root benches regulated.spice]" \
+        ".include [file join $root benches sinks.spice]" \
         "" \
         ".save [join $ammeters]" \
         ".options method=gear" \

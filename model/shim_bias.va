@@ -2,23 +2,28 @@
 // shim_bias.va    Behavioural model of the shim-bias reference
 // ----------------------------------------------------------------------------
 
-// The model is valid from 0 V to 1.98 V of supply and from -40 C to 105 C,
-// and no output sinks current at any supply or output voltage. Against the
-// transistors it holds within 2% from 1.62 V to 1.98 V with each output
-// from 0.2 V to VDD - 0.05 V. Below 1.62 V its outputs fall with the supply
-// within about 2% down to 1.3 V, and only within a factor of 2 near 1.0 V,
-// where the transistors carry 0.1 uA to 2 uA.
+// The model is valid from 0 V to 1.98 V of supply and from -40 C to 105 C.
+// At any supply and pin voltage no source output sinks current and no sink
+// sources it. Against the transistors it holds within 2% from 1.62 V to
+// 1.98 V with each source from 0.2 V to VDD - 0.05 V and each sink on its
+// load or down to 0.2 V, and within 5% with a sink at 0.05 V. Below 1.62 V
+// its outputs fall with the supply within about 2% down to 1.3 V, and only
+// within a factor of 2 near 1.0 V, where the transistors carry 0.1 uA to
+// 2 uA.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
 module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
-                 IOUT1, IOUT2, IOUT3, IOUT4, IRC1, IRC2);
+                 IOUT1, IOUT2, IOUT3, IOUT4, IRC1, IRC2,
+                 ISNK1, ISNK2, ISNK3, ISNK4);
 
     inout VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
     inout IOUT1, IOUT2, IOUT3, IOUT4, IRC1, IRC2;
+    inout ISNK1, ISNK2, ISNK3, ISNK4;
     electrical VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical IOUT1, IOUT2, IOUT3, IOUT4, IRC1, IRC2;
+    electrical ISNK1, ISNK2, ISNK3, ISNK4;
 
     // Core current in microamperes, held as a voltage so that the simulator
     // solves the implicit current law of the core.
@@ -99,6 +104,23 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     parameter real tc1_knee_sharp_rc2 = tc1_knee_sharp;
     parameter real tc2_knee_sharp_rc2 = tc2_knee_sharp;
 
+    // NMOS sinks, by default the plain output's law, with the pin voltage
+    // above VSS as their headroom
+    parameter real gain_snk1          = 1.0            from (0:inf);
+    parameter real gain_snk2          = 1.0            from (0:inf);
+    parameter real gain_snk3          = 1.0            from (0:inf);
+    parameter real gain_snk4          = 1.0            from (0:inf);
+    parameter real lambda_snk         = lambda;        // 1/V, sink change per volt above vdd_nom/2
+    parameter real v_knee_snk         = v_knee         from (0:inf);
+    parameter real tc1_v_knee_snk     = tc1_v_knee;
+    parameter real tc2_v_knee_snk     = tc2_v_knee;
+    parameter real knee_exp_snk       = knee_exp;
+    parameter real tc1_knee_exp_snk   = tc1_knee_exp;
+    parameter real tc2_knee_exp_snk   = tc2_knee_exp;
+    parameter real knee_sharp_snk     = knee_sharp     from (0:inf);
+    parameter real tc1_knee_sharp_snk = tc1_knee_sharp;
+    parameter real tc2_knee_sharp_snk = tc2_knee_sharp;
+
     // pins and core settling
     parameter real v_edge    = 0.1     from (0:inf);    // V, width of the logic threshold at VDD/2
     parameter real tau_core  = 20e-9   from [0:inf);    // s, settling of the core law
@@ -111,6 +133,7 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     localparam real floor_tail   = 6;
     localparam real floor_corner = 11;
     localparam real rail_round   = 2e-3;                // V
+    localparam real core_return  = 1e-2;                // V, core node below which the law slopes back
 
     // ========================================================================
     // Variables
@@ -120,7 +143,7 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
     real bit4, bit3, bit2, bit1, bit0, enable;
     real unit_count, r_source, i_core, ic1, ic2, g_law, v_core;
     real floor_start, floor_span, ramp, headroom_factor;
-    real output_scale;
+    real output_scale, sink_scale, sink_sharp;
 
     analog function real logic;
         input level, rail, width;
@@ -161,8 +184,9 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
 
     // Output conductance in the compliance window, and the copy and its
     // cascode leaving saturation near the rail as x / (1 + x^n)^(1/n) with
-    // x = headroom / scale. The headroom is rounded at the rail so that an
-    // output above VDD carries a vanishing current and never a reverse one.
+    // x = headroom / scale. The headroom is rounded at the rail so that a
+    // source above VDD or a sink below VSS carries a vanishing current and
+    // never a reverse one.
     analog function real knee;
         input headroom, rail, slope, scale, sharp, round;
         real headroom, rail, slope, scale, sharp, round, positive;
@@ -226,7 +250,14 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
         // A trim edge moves every bit within a nanosecond, so the law settles
         // over tau_core instead of jumping; the steps of a code change through
         // the pins' 1 kOhm otherwise stop the transient.
+        //
+        // Below zero current the law is flat, and a fresh operating point
+        // (sf_cold card, 105 C, 1.98 V) ran the core node off to -8.8e23 V,
+        // where ngspice took the near-zero current as converged. A unit slope
+        // below the core_return level sends Newton back and leaves the root,
+        // some microamperes up, untouched.
         I(core) <+ i_core * r_source - $vt * g_law
+                   - core_return * softplus(-v_core / core_return)
                    + ddt(tau_core * r_unit_t * units_fixed * 1e-6 * v_core);
 
         // ====================================================================
@@ -274,6 +305,22 @@ module shim_bias(VDD, VSS, EN, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0,
                        quadratic(knee_exp_rc2, tc1_knee_exp_rc2, tc2_knee_exp_rc2, dt), i_core, i_knee),
             at_least(quadratic(knee_sharp_rc2, tc1_knee_sharp_rc2, tc2_knee_sharp_rc2, dt), 0.5), rail_round);
         I(VDD, VSS)   <+ supply_ratio * output_scale;
+
+        // The sink mirrors hang from VSS, so a sink's slope is taken about
+        // half the nominal supply and does not move with VDD. Each sink
+        // draws its current from its own pin.
+        sink_scale = knee_scale(quadratic(v_knee_snk, tc1_v_knee_snk, tc2_v_knee_snk, dt),
+                                quadratic(knee_exp_snk, tc1_knee_exp_snk, tc2_knee_exp_snk, dt),
+                                i_core, i_knee);
+        sink_sharp = at_least(quadratic(knee_sharp_snk, tc1_knee_sharp_snk, tc2_knee_sharp_snk, dt), 0.5);
+        I(ISNK1, VSS) <+ gain_snk1 * output_scale
+                         * knee(V(ISNK1, VSS), vdd_nom, lambda_snk, sink_scale, sink_sharp, rail_round);
+        I(ISNK2, VSS) <+ gain_snk2 * output_scale
+                         * knee(V(ISNK2, VSS), vdd_nom, lambda_snk, sink_scale, sink_sharp, rail_round);
+        I(ISNK3, VSS) <+ gain_snk3 * output_scale
+                         * knee(V(ISNK3, VSS), vdd_nom, lambda_snk, sink_scale, sink_sharp, rail_round);
+        I(ISNK4, VSS) <+ gain_snk4 * output_scale
+                         * knee(V(ISNK4, VSS), vdd_nom, lambda_snk, sink_scale, sink_sharp, rail_round);
 
         // pins draw nothing but leakage
         I(EN, VSS)    <+ 1e-12 * V(EN, VSS);

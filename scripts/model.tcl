@@ -31,7 +31,10 @@ namespace eval shim::model {
         supply_ratio v_floor tc1_v_floor tc2_v_floor r_floor tc1_r_floor tc2_r_floor
         v_ramp tc1_v_ramp tc2_v_ramp r_ramp tc1_r_ramp tc2_r_ramp
         v_knee tc1_v_knee tc2_v_knee knee_exp tc1_knee_exp tc2_knee_exp
-        knee_sharp tc1_knee_sharp tc2_knee_sharp gain1 gain2 gain3 gain4}
+        knee_sharp tc1_knee_sharp tc2_knee_sharp gain1 gain2 gain3 gain4
+        gain_snk1 gain_snk2 gain_snk3 gain_snk4 lambda_snk
+        v_knee_snk tc1_v_knee_snk tc2_v_knee_snk knee_exp_snk tc1_knee_exp_snk tc2_knee_exp_snk
+        knee_sharp_snk tc1_knee_sharp_snk tc2_knee_sharp_snk}
 
     namespace export unit_count core_current fit_core temperature_law \
         line_slope output_slope worst card read_card floor_fraction ramp_position \

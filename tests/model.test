@@ -199,6 +199,14 @@ test model-slope-sign {a current that rises with output voltage gives a negative
     expr {[shim::model::output_slope 0.2 9.9e-6 1.2 10.1e-6 0.9 10e-6] < 0}
 } -result 1
 
+# A sink's headroom is its own voltage, so it enters output_slope at
+# vdd_nom - V like a source with that headroom.
+test model-slope-sink {a sink that rises by 0.5 %/V with its voltage gives a positive slope} -body {
+    set current {{volts} {expr {10e-6 * (1 + 0.005 * ($volts - 0.9))}}}
+    near [shim::model::output_slope [expr {1.8 - 1.6}] [apply $current 1.6] \
+        [expr {1.8 - 0.35}] [apply $current 0.35] 0.9 [apply $current 0.9]] 0.005
+} -result 1
+
 test model-slope-order {output voltages given the wrong way round fail} -body {
     shim::model::output_slope 1.2 9.9e-6 0.2 10.1e-6 0.9 10e-6
 } -returnCodes error -result {output voltages 1.2 V and 0.2 V are not rising}
@@ -409,8 +417,13 @@ test model-card-write {a card lists its parameters in order} -body {
 } -result ".model shim_bias_tt shim_bias\n+ gain1              = 1\n+ r_unit             = 186"
 
 test model-card-read {a written card reads back} -body {
-    dict get [shim::model::read_card [case model_card.lib]] r_unit
-} -result 186.01619
+    set card [shim::model::read_card [case model_card_sinks.lib]]
+    list [dict get $card r_unit] [dict get $card gain_snk1] [dict get $card lambda_snk]
+} -result {186.01619 1.0027225 0.00012310438}
+
+test model-card-no-sinks {a card fitted before the sinks fails} -body {
+    shim::model::read_card [case model_card.lib]
+} -returnCodes error -match glob -result {*model_card.lib: no gain_snk1}
 
 test model-card-missing {a card file that is not there fails} -body {
     shim::model::read_card [case model_no_such_card.lib]
@@ -467,9 +480,10 @@ test model-compiled-law {the compiled model follows the Tcl law to 0.01 %} -body
         "vsup vdd 0 dc 1.8" \
         "ren vdd en 1k" \
         "vt4 trim4 0 dc 1.8" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
-        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 o5 o6 card" \
+        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 o5 o6 s1 s2 s3 s4 card" \
         ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 line=0 v_knee=0.01 knee_exp=0" \
         "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" "vo5 o5 0 dc 0.9" "vo6 o6 0 dc 0.9" \
+        "vs1 s1 0 dc 0.9" "vs2 s2 0 dc 0.9" "vs3 s3 0 dc 0.9" "vs4 s4 0 dc 0.9" \
         ".control" \
         "pre_osdi @OSDI@" \
         "foreach temp 27 -40" \
@@ -508,13 +522,15 @@ test model-compiled-floor-knee {the compiled floor and knee follow the Tcl law, 
         "vsup vdd 0 dc 1.2" \
         "ren vdd en 1k" \
         "bt4 trim4 0 v = v(vdd)" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
-        "nfloor vdd 0 en trim4 trim3 trim2 trim1 trim0 f1 f2 f3 f4 f5 f6 floor" \
-        "nknee vdd 0 en trim4 trim3 trim2 trim1 trim0 k1 k2 k3 k4 k5 k6 knee" \
+        "nfloor vdd 0 en trim4 trim3 trim2 trim1 trim0 f1 f2 f3 f4 f5 f6 fs1 fs2 fs3 fs4 floor" \
+        "nknee vdd 0 en trim4 trim3 trim2 trim1 trim0 k1 k2 k3 k4 k5 k6 ks1 ks2 ks3 ks4 knee" \
         ".model floor shim_bias $common v_knee=0.01 knee_exp=0 v_floor=0.9 r_floor=5000 v_ramp=0.2 r_ramp=14000 tc1_v_floor=0 tc1_r_floor=0 tc1_v_ramp=0 tc1_r_ramp=0" \
         ".model knee shim_bias $common v_knee=0.05 knee_exp=0.25 knee_sharp=3 v_floor=0 r_floor=0 v_ramp=0.1 r_ramp=0" \
         "vf1 f1 0 dc 0.6" "vf2 f2 0 dc 0.6" "vf3 f3 0 dc 0.6" "vf4 f4 0 dc 0.6" "vf5 f5 0 dc 0.6" "vf6 f6 0 dc 0.6" \
+        "vfs1 fs1 0 dc 0.6" "vfs2 fs2 0 dc 0.6" "vfs3 fs3 0 dc 0.6" "vfs4 fs4 0 dc 0.6" \
         "bk1 k1 0 v = v(vdd) - 0.05" "vk2 k2 0 dc 0" "vk3 k3 0 dc 0" "vk4 k4 0 dc 0" \
         "bk5 k5 0 v = v(vdd) - 0.05" "vk6 k6 0 dc 1.0" \
+        "vks1 ks1 0 dc 0.9" "vks2 ks2 0 dc 0.9" "vks3 ks3 0 dc 0.9" "vks4 ks4 0 dc 0.9" \
         "vm1 k1x 0 0" \
         ".control" \
         "pre_osdi @OSDI@" \
@@ -543,5 +559,113 @@ test model-compiled-floor-knee {the compiled floor and knee follow the Tcl law, 
     list [near $floor $floor_wanted 1e-4] [near $knee $knee_wanted 1e-4] [near $regulated $knee 1e-9] \
         [llength $off] [expr {min([lindex $off 0], [lindex $off 1]) >= 0}] [expr {[lindex $above 0] >= 0}]
 } -result {1 1 1 2 1 1}
+
+# A fresh operating point at 105 C and 1.98 V once ran the core node of
+# this card off to -8.8e23 V and gave 3e-37 A at every output.
+test model-compiled-fresh-op {a fresh operating point finds the running core} -body {
+    set log [run_model [makeDirectory compiled_fresh] [list \
+        "compiled model fresh operating points" \
+        ".include [case model_card_sf_cold.lib]" \
+        "vsup vdd 0 dc 1.8" \
+        "ren vdd en 1k" \
+        "vt4 trim4 0 dc 0" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
+        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 o5 o6 s1 s2 s3 s4 shim_bias_sf_cold" \
+        "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" "vo5 o5 0 dc 0.9" "vo6 o6 0 dc 0.9" \
+        "vs1 s1 0 dc 0.9" "vs2 s2 0 dc 0.9" "vs3 s3 0 dc 0.9" "vs4 s4 0 dc 0.9" \
+        ".control" \
+        "pre_osdi @OSDI@" \
+        "option temp = 105" \
+        "foreach supply 1.8 1.89 1.98" \
+        "  alter vsup dc = \$supply" \
+        "  op" \
+        "  echo \"out = \$&i(vo1)\"" \
+        "end" \
+        ".endc" ".end"]]
+    set values [printed $log out]
+    list [llength $values] [near [lindex $values 2] [lindex $values 1] 1e-3] [expr {[lindex $values 2] > 5e-6}]
+} -result {3 1 1}
+
+# ============================================================================
+# Compiled sinks
+# ============================================================================
+
+# Each sink carries the core current times its gain into its pin, with its
+# slope about half the nominal supply and, by default, the plain outputs'
+# knee with its own voltage as the headroom. Sink 1 sits in the knee at
+# 50 mV, sink 2 has a gain of 1.5, sink 3 sits at 1.4 V on a slope of
+# 1 %/V and sink 4 stays at 0.9 V while the supply falls to 1.62 V. Every
+# ammeter reads the current into its sink.
+test model-compiled-sink {the compiled sinks follow the Tcl law and the supply does not move them} -body {
+    set log [run_model [makeDirectory compiled_sink] [list \
+        "compiled model sinks" \
+        "vsup vdd 0 dc 1.8" \
+        "ren vdd en 1k" \
+        "bt4 trim4 0 v = v(vdd)" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
+        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 o5 o6 s1 s2 s3 s4 card" \
+        ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 line=0 lambda=0 lambda_snk=0.01 gain_snk2=1.5 v_knee=0.05 knee_exp=0.25 knee_sharp=3 v_floor=0 r_floor=0 v_ramp=0.1 r_ramp=0" \
+        "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" "vo5 o5 0 dc 0.9" "vo6 o6 0 dc 0.9" \
+        "vset1 set1 0 dc 0.05" "vms1 set1 s1 0" \
+        "vset2 set2 0 dc 0.9"  "vms2 set2 s2 0" \
+        "vset3 set3 0 dc 1.4"  "vms3 set3 s3 0" \
+        "vset4 set4 0 dc 0.9"  "vms4 set4 s4 0" \
+        ".control" \
+        "pre_osdi @OSDI@" \
+        "option temp = 27" \
+        "op" \
+        "echo \"sink = \$&i(vms1)\"" \
+        "echo \"sink = \$&i(vms2)\"" \
+        "echo \"sink = \$&i(vms3)\"" \
+        "echo \"sink = \$&i(vms4)\"" \
+        "alter vsup dc = 1.62" \
+        "op" \
+        "echo \"low = \$&i(vms4)\"" \
+        ".endc" ".end"]]
+    set core  [shim::model::predict 200 6e-6 27 16]
+    set scale [expr {0.05 * pow($core / 10e-6, 0.25)}]
+    set wanted [list \
+        [expr {$core * exp(0.01 * (0.05 - 0.9)) * [shim::model::knee_value 0.05 $scale 3]}] \
+        [expr {1.5 * $core * [shim::model::knee_value 0.9 $scale 3]}] \
+        [expr {$core * exp(0.01 * (1.4 - 0.9)) * [shim::model::knee_value 1.4 $scale 3]}] \
+        [expr {$core * [shim::model::knee_value 0.9 $scale 3]}]]
+    set sinks [printed $log sink]
+    lassign [printed $log low] low
+    set result [list [llength $sinks]]
+    foreach value $sinks expected $wanted {
+        lappend result [near $value $expected 1e-4]
+    }
+    lappend result [near $low [lindex $sinks 3] 1e-9]
+} -result {4 1 1 1 1 1}
+
+# At 0 V of supply, and with a sink held below VSS or above the supply, no
+# sink may source current.
+test model-compiled-sink-reverse {no sink sources current at any supply or pin voltage} -body {
+    set log [run_model [makeDirectory compiled_sink_reverse] [list \
+        "compiled model sinks past their rails" \
+        "vsup vdd 0 dc 1.8" \
+        "ren vdd en 1k" \
+        "bt4 trim4 0 v = v(vdd)" "vt3 trim3 0 dc 0" "vt2 trim2 0 dc 0" "vt1 trim1 0 dc 0" "vt0 trim0 0 dc 0" \
+        "nref vdd 0 en trim4 trim3 trim2 trim1 trim0 o1 o2 o3 o4 o5 o6 s1 s2 s3 s4 card" \
+        ".model card shim_bias r_unit=200 i_spec=6e-6 tc1_unit=0 tc2_unit=0 tc1_spec=0 tc2_spec=0 v_floor=0.9 r_floor=5000 v_ramp=0.2 r_ramp=14000" \
+        "vo1 o1 0 dc 0.9" "vo2 o2 0 dc 0.9" "vo3 o3 0 dc 0.9" "vo4 o4 0 dc 0.9" "vo5 o5 0 dc 0.9" "vo6 o6 0 dc 0.9" \
+        "vset1 set1 0 dc -0.1" "vms1 set1 s1 0" \
+        "vset2 set2 0 dc 0"    "vms2 set2 s2 0" \
+        "vset3 set3 0 dc 1.98" "vms3 set3 s3 0" \
+        "vset4 set4 0 dc 0.9"  "vms4 set4 s4 0" \
+        ".control" \
+        "pre_osdi @OSDI@" \
+        "option temp = 27" \
+        "foreach supply 1.8 0.5 0" \
+        "  alter vsup dc = \$supply" \
+        "  op" \
+        "  echo \"sink = \$&i(vms1)\"" \
+        "  echo \"sink = \$&i(vms2)\"" \
+        "  echo \"sink = \$&i(vms3)\"" \
+        "  echo \"sink = \$&i(vms4)\"" \
+        "end" \
+        ".endc" ".end"]]
+    set sinks [printed $log sink]
+    list [llength $sinks] [expr {[tcl::mathfunc::min 0 {*}$sinks] == 0}] [expr {[lindex $sinks 0] < 1e-12}] \
+        [expr {[lindex $sinks 3] > 1e-6}]
+} -result {12 1 1 1}
 
 cleanupTests
