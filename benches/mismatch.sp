@@ -28,8 +28,8 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 .include benches/sinks.spice
 
 .control
-set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 )
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
+set meters = ( vm1 vm2 vm3 vm4 vmr1 vmr2 vms1 vms2 vms3 vms4 )
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vms1) i(vms2) i(vms3) i(vms4)
 tran 20n 40u 0 20n
 
 * ============================================================================
@@ -39,30 +39,35 @@ tran 20n 40u 0 20n
 let ending = 40u
 .include benches/settled.inc
 
-* The plain outputs and the regulated outputs are matched within each
-* group, and the larger of the two spreads is the figure.
+* The plain outputs, the regulated outputs and the sinks are matched within
+* each group, and the largest of the three spreads is the figure.
 let plain     = vector(4)
 let regulated = vector(2)
+let sink      = vector(4)
 let index     = 0
 while index < 4
   let plain[index] = final[index]
+  let sink[index]  = final[index + 6]
   let index = index + 1
 end
 let regulated[0] = final[4]
 let regulated[1] = final[5]
 let plain_spread = (vecmax(plain) - vecmin(plain))/mean(plain)*100
 let rc_spread    = (vecmax(regulated) - vecmin(regulated))/mean(regulated)*100
-let spread       = max(plain_spread, rc_spread)
+let sink_spread  = (vecmax(sink) - vecmin(sink))/mean(sink)*100
+let spread       = max(max(plain_spread, rc_spread), sink_spread)
 
 if running
   echo spread_pct = $&spread
   echo plain_spread_pct = $&plain_spread
   echo rc_spread_pct = $&rc_spread
+  echo sink_spread_pct = $&sink_spread
 else
   echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo spread_pct = 100
   echo plain_spread_pct = 100
   echo rc_spread_pct = 100
+  echo sink_spread_pct = 100
 end
 .endc
 
