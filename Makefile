@@ -134,7 +134,8 @@ $(OSDI): model/shim_bias.va
 
 # The model is fitted at every corner and then held against the transistors
 # where its fit does not reach: below 1.62 V, 0.15 V and 0.05 V below the
-# rail, from 0 V of supply and through trim code changes. These runs are
+# rail, a sink at 0.2 V and 0.05 V, from 0 V of supply and through trim code
+# changes. These runs are
 # recorded, not part of CI, and write build/model_checks/checks.txt.
 .PHONY: model-checks
 model-checks: netlist layout
