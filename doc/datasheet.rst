@@ -6,8 +6,9 @@ shim-bias datasheet
 =============
 
 shim-bias is a 10 uA constant-gm current reference on SKY130 (sky130A) with
-four wide-swing cascoded PMOS outputs (IOUT1 to IOUT4) and two
-regulated-cascode PMOS outputs (IRC1 and IRC2). It biases the analog front
+four wide-swing cascoded PMOS outputs (IOUT1 to IOUT4), two
+regulated-cascode PMOS outputs (IRC1 and IRC2) and four wide-swing cascoded
+NMOS sinks (ISNK1 to ISNK4). It biases the analog front
 end of an optical-link receiver and runs from 1.62 V to 1.98 V over -40 C to
 105 C. An NMOS beta multiplier (MN1 and eight copies MN2) sets its current
 through a trimmed res_high_po source resistor RS, so the transconductance of
@@ -17,13 +18,14 @@ are biased through a resistor RC in the input branch.
 
 The regulated outputs hold the drain of each copy at PD, the drain of the
 input mirror device MPA, with a folded-cascode error amplifier. They serve
-loads that need a higher output resistance than the plain cascode gives. A
-start-up block kicks the core at power-up and after a supply dip, and a
+loads that need a higher output resistance than the plain cascode gives.
+The sinks serve loads that take their bias pulled to ground, such as the
+tail of a PMOS pair. A start-up block kicks the core at power-up and after a supply dip, and a
 sense of PG stops the kick as soon as the mirror conducts, so PG is not
 driven past its operating point. The enable pin shuts the reference down
 and restarts it.
 
-The reference is built from five leaf blocks, wired as shown below.
+The reference is built from six leaf blocks, wired as shown below.
 
 .. code-block:: text
 
@@ -40,17 +42,25 @@ The reference is built from five leaf blocks, wired as shown below.
                          │ MN2 (8 x MN1)            │   IRC1, IRC2 ─► loads
                          │ MN1 (diode, NG)          │
                          │ RS = 25 Ru + 16, 8, 4, 2, 1 Ru ◄── TRIM4..0
+                         │                          │ shim_sinkbank
+                         │                          │ MPS0 90/6, MPCS0 60/0.5
+                         │                          │ RB (94 k) from NCB to NMB
+                         │                          │ MNCB 10/0.5, MNB 25/6
+                         │                          │ MNCO1..4 40/0.5 (gate NCB)
+                         │                          │ MNO1..4 100/6 (gate NMB)
+                         │                          │   ISNK1..4 ◄─ loads
     VSS ──┴──────────────┴──────────────────────────┴──────────────────────────
 
 shim_startup, shim_core and shim_cascode are drawn in Magic. shim_outbank
 stays a schematic with estimated wire loads until the product places the
-outputs beside their loads. shim_rcbank is not drawn yet, and it is
-simulated from its schematic with estimated wire loads.
+outputs beside their loads. shim_rcbank and shim_sinkbank are not drawn
+yet, and they are simulated from their schematics with estimated wire
+loads.
 
 2 Pins
 ======
 
-The product subcircuit shim_bias in spice/shim_bias.spice has the fourteen
+The product subcircuit shim_bias in spice/shim_bias.spice has the eighteen
 pins below, in this order.
 
 .. list-table::
@@ -81,6 +91,10 @@ pins below, in this order.
      - output
      - 10 uA each, sourced through a regulated cascode into loads between
        0.2 V and VDD - 0.6 V
+   * - ISNK1 to ISNK4
+     - output
+     - 10 uA each, sunk through a wide-swing cascode from loads between
+       0.35 V and VDD - 0.2 V
 
 3 Ratings and operating conditions
 ==================================
@@ -188,9 +202,10 @@ says so.
 3.3 Loads and input levels
 --------------------------
 
-Each of the six outputs drives an nfet_01v8 diode of W/L = 2/1 with 0.2 pF
-of wire capacitance in every bench, unless the bench holds that output on a
-voltage source to sweep or drive it. The supply is applied through 1 Ohm.
+Each of the six sourcing outputs drives an nfet_01v8 diode of W/L = 2/1
+with 0.2 pF of wire capacitance in every bench, and each sink is fed by a
+pfet_01v8 diode of W/L = 100/2 from VDD with 0.2 pF, unless the bench holds
+that output on a voltage source to sweep or drive it. The supply is applied through 1 Ohm.
 EN is driven through 1 kOhm from a source that follows the supply, rail to
 rail in the VDD domain. In the shutdown bench it falls, and in the enable
 bench it falls and rises again, with 1 ns edges. Each trim pin is driven
@@ -222,17 +237,22 @@ level between the rails was run.
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from one `signoff run
-signoff/shim_bias.toml` at commit 8b453d8, which ended in SIGNOFF PASS. Its
-spec check passed 43 of 43 items, and its three planted faults were caught.
+The figures of section 4.1 come from one `signoff run
+signoff/shim_bias.toml` at commit 1ac4a8c, which ended in SIGNOFF PASS. Its
+spec check passed 44 of 44 items, and its four planted faults were caught.
 In that run shim_startup, shim_core and shim_cascode are simulated from
-their extracted layouts (capacitance only), while shim_outbank and
-shim_rcbank are simulated from their schematics. That mix is called
-"extracted" below. Sign-off itself labels these figures "on the schematic",
-because some blocks are schematics. Worst is the worst value over the five
-corners and every listed point, and Where names it. Run names the
-configuration and the commit of the run. A row on the output current
-measures all six outputs unless its name or Where says otherwise.
+their extracted layouts (capacitance only), while shim_outbank,
+shim_rcbank and shim_sinkbank are simulated from their schematics. That mix
+is called "extracted" below. Sign-off itself labels these figures "on the
+schematic", because some blocks are schematics. Worst is the worst value
+over the five corners and every listed point, and Where names it. Run names
+the configuration and the commit of the run. A row on the output current
+measures all ten outputs unless its name or Where says otherwise.
+
+Sections 4.2 to 4.6 still give the figures of the `signoff run` at commit
+8b453d8, made before the sink bank was built, with six outputs measured.
+The same rows with the sinks measured are listed in the README, section 2,
+and the sinks' own figures in section 8 below.
 
 4.1 Specification rows
 ----------------------
@@ -251,80 +271,83 @@ The rows of the specification are listed below, each with its limit.
      - Run
    * - typical_output
      - 9.7 uA to 10.3 uA
-     - 10.015 uA
-     - tt, default code
+     - 10.040 uA
+     - tt, default code, a sink
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - trimmed_accuracy
      - 4%
-     - 1.445%
+     - 1.701%
      - ss_cold, code 21, 27 C, 1.98 V
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - output_compliance
      - 1.5%
-     - 0.043%
-     - sf_cold, default code
+     - 0.205%
+     - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - line_regulation
      - 2%
-     - 0.143%
-     - ss_cold, default code
+     - 0.274%
+     - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - startup_time
      - 10 us
-     - 4.496 us
+     - 6.055 us
      - ss_cold
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - startup_time_mismatch
      - 10 us
-     - 4.206 us
-     - tt, 1.62 V, -40 C, sample 6 of 40
+     - 5.420 us
+     - tt, 1.62 V, -40 C, sample 10 of 40
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - startup_current
      - 0.5 uA
      - 0.339 uA
      - ff_hot, 105 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - output_mismatch
      - 1.5% at 3 sigma
-     - 1.087%
+     - 1.168%
      - tt, 40 samples
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - supply_power
      - 230 uW
-     - 148.2 uW
-     - tt, six outputs loaded
+     - 152.7 uW
+     - tt, every output loaded
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - model_agreement
      - 2%
-     - 0.508%
-     - fs_hot, code 15, 1.62 V, IOUT3
+     - 0.540%
+     - fs_hot
      - model against extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - enable_restart
      - 10 us
-     - 3.080 us
+     - 5.188 us
      - ss_cold
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
    * - shutdown_output
      - 0.1 uA
-     - 0.00047 uA
-     - fs_hot
+     - 0.00060 uA
+     - ff_hot
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 1ac4a8c
 
-output_mismatch takes the larger of the spread among IOUT1 to IOUT4 and the
-spread between IRC1 and IRC2. supply_power is taken with the regulated bank
-in place, and section 4.5 gives it at every corner.
+output_mismatch takes the largest of the spreads among IOUT1 to IOUT4,
+between IRC1 and IRC2 and among ISNK1 to ISNK4. supply_power is taken at
+the VDD pin with every bank in place. With the four sink loads' supply
+counted the same run gives 225.0 uW at tt, against the project row
+supply_power_with_sinks of 230 uW. Section 4.5 gives supply power at every
+corner from the earlier run.
 
 4.2 Project rows
 ----------------
@@ -866,7 +889,7 @@ signoff/shim_bias.toml` at commit 8b453d8.
 6.1 Equations
 -------------
 
-model/shim_bias.va is a Verilog-A model with the fourteen pins of
+model/shim_bias.va is a Verilog-A model with the eighteen pins of
 shim_bias. The core current I solves
 
 .. math::
@@ -1020,9 +1043,9 @@ each corner lists.
 The bench then runs the transistors and the compiled model over the supply
 sweep (1.62 V, 1.71 V, 1.8 V, 1.89 V and 1.98 V) at codes 4, 7, 8, 10, 15,
 16, 21 and 27, none of them a fit point, at the corner's temperature, with
-all six outputs on their loads. The worst difference at each corner is
-listed below, from `signoff run signoff/shim_bias.toml` at commit 8b453d8
-(model against extracted).
+all ten outputs on their loads. The worst difference at each corner is
+listed below, from `signoff run signoff/shim_bias.toml` at commit 1ac4a8c
+(model against extracted). In every corner the worst point is a sink.
 
 .. list-table::
    :header-rows: 1
@@ -1032,20 +1055,27 @@ listed below, from `signoff run signoff/shim_bias.toml` at commit 8b453d8
      - Worst error
      - Where
    * - tt
-     - 0.287%
-     - code 15, 1.62 V, IOUT3
+     - 0.296%
+     - code 15, 1.62 V, ISNK1
    * - ss_cold
-     - 0.211%
-     - code 16, 1.98 V, IOUT1
+     - 0.272%
+     - code 16, 1.98 V, ISNK2
    * - ff_hot
-     - 0.500%
-     - code 15, 1.62 V, IOUT3
+     - 0.529%
+     - code 15, 1.62 V, ISNK1
    * - sf_cold
-     - 0.170%
-     - code 16, 1.98 V, IOUT1
+     - 0.247%
+     - code 8, 1.98 V, ISNK2
    * - fs_hot
-     - 0.508%
-     - code 15, 1.62 V, IOUT3
+     - 0.540%
+     - code 15, 1.62 V, ISNK1
+
+Each sink is modelled as the core current times its own gain, with a knee
+towards VSS whose headroom is the pin voltage itself, and its own output
+slope taken about 0.9 V. ISNK1 is held at 0.1 V in the fit to place the
+knee. With a sink at 0.05 V, well below its window, the model is off by up
+to 4.5% when hot (the steps of `make model-checks`, run outside CI with
+the schematic sink bank).
 
 Under the planted fault tests/faults/rs_segment_short.patch, which draws the
 16-unit segment with 8 units in both schematic and layout, the fit finds no
@@ -1058,7 +1088,7 @@ corner in the same run.
 The model is compiled by OpenVAF (`make model` writes
 build/model/shim_bias.osdi) and loaded in ngspice with pre_osdi. The model
 bench writes each corner's card as shim_bias_CORNER.lib into its run folder,
-and a deck instantiates the model as an N device with all fourteen pins.
+and a deck instantiates the model as an N device with all eighteen pins.
 
 .. code-block:: text
 
@@ -1168,10 +1198,95 @@ the plain ones, and the noise bench reads IOUT1 only (section 4.6). The planted 
 amplifier is caught by rc_compliance in the same run (100% at ff_hot,
 -40 C).
 
-8 Start-up and enable
-=====================
+8 Sink outputs
+==============
 
 8.1 Operation
+-------------
+
+The sink bank takes its current from one more PMOS copy of the input mirror
+device. MPS0 (five fingers of 18/6 with gate PG, a quarter of MPB) and its
+cascode MPCS0 (five fingers of 12/0.5 with gate PC, in a well tied to its
+source) send I/4 into node NCB. The current passes through RB (four
+segments of 50/0.69 res_high_po in series, about 94 kOhm) to node NMB and
+into the cascode MNCB (10/0.5, gate NCB), whose source is the drain of the
+mirror device MNB (25/6, gate NMB). Each sink k is one cascode MNCOk (four
+fingers of 10/0.5, gate NCB) over one mirror device MNOk (four fingers of
+25/6, gate NMB), so it carries four times the input branch's current.
+
+This is the wide-swing technique of the PMOS mirror, mirrored. Every NMOS
+mirror device sees VDS = VGS(MNB) + I·RB/4 - VGS(MNCB), which is near
+0.14 V at -40 C and near 0.25 V at 105 C at code 16. The cascodes run at a
+low current density, so their VGS lies below that of MNB by a few tens of
+millivolts at most and RB sets the mirror's drain voltage. The PMOS copy's
+error is common to the four sinks, and the NMOS devices set sink-to-sink
+matching. Each MNOk has 600 um² of gate, which gives about 0.25% of current
+at one sigma with the kit's 3.36 mV·um for nfet_01v8.
+
+While EN is low, MNH (0.5/0.5), driven by a local inverter, holds NMB at
+VSS, and PG at VDD turns MPS0 off, so every sink is off and NMB does not
+float at restart. The sink bank draws I/4 from VDD, 2.5 uA at tt and
+code 16.
+
+A sink must sit between 0.35 V and VDD - 0.2 V. The lower end is set by the
+load that a sink usually serves, a pfet diode from VDD, which holds the
+sink near 0.40 V at sf_cold and 1.62 V. In every bench each sink is fed by a
+pfet_01v8 diode of 100/2 from VDD with 0.2 pF of wire capacitance.
+
+8.2 Performance
+---------------
+
+The sink figures below come from `signoff run signoff/shim_bias.toml` at commit 1ac4a8c. Blocks 1 to 3 are extracted there,
+and the three output banks are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ISNK1 to ISNK4
+     - Where
+   * - Change from the VDD/2 value, 0.35 V to VDD - 0.2 V (output_compliance)
+     - 0.205%
+     - fs_hot, code 10, -40 C
+   * - Same, at the default code
+     - 0.080% to 0.103%
+     - every corner
+   * - Knee, the lowest output within 1.5% (sink_knee)
+     - 0.122 V to 0.130 V at -40 C, 0.178 V to 0.191 V at 105 C
+     - every corner
+   * - Output resistance at 1 Hz and VDD/2 (sink_output_resistance)
+     - 64 MOhm to 83 MOhm at -40 C, 101 MOhm to 121 MOhm at 105 C
+     - every corner
+   * - Supply power with the sink loads' supply counted (supply_power_with_sinks)
+     - 225.0 uW
+     - tt
+   * - Untrimmed current at the default code
+     - 10.04 uA
+     - tt
+
+The knee is the lowest sink voltage from which every point up to VDD/2 lies
+within 1.5% of the VDD/2 value. The output resistance is the lowest of the
+four sinks at 1 Hz and VDD/2. The architecture budgets sink-to-sink
+mismatch at 1.0% at 3 sigma, 40 mismatch samples at tt give a sink spread with a mean of 0.52% and a
+sigma of 0.25%, so 1.26% at mean plus 3 sigma, and a largest sample of
+1.13% (`signoff sim` of the mismatch bench with 40 samples, blocks 1 to 3
+extracted, at commit 4c6aa0f). That is over the budget, though within the 1.5% of output_mismatch,
+which the run meets at 1.17% over all three groups. The cause has not been
+traced, and MNO1 to MNO4 have not been enlarged.
+
+The planted fault that wires the four sink cascode gates to NMB instead of
+NCB leaves each mirror device in triode with a few tens of millivolts
+across it. The sinks then carry about half their current, and typical_output
+catches it at tt in the same run. Shorting RB, the other slip tried, leaves
+MNB and MNO in triode at about 34 mV and moves the sinks by only 1% to 3%,
+so typical_output does not see it, while output_compliance reads 5% to 6.5%
+(the design notes, section 1.15).
+
+9 Start-up and enable
+=====================
+
+9.1 Operation
 -------------
 
 A chain of four 0.42/20 pfets (MPU1 to MPU4, gates on VSS) carries a small
@@ -1191,7 +1306,7 @@ VSS and MPE1 pulls PG to VDD, so the core and every copy are off. In
 shim_rcbank MPH1 and MPH2 hold the cascode gates at VDD. When EN rises the
 start-up path runs as at power-up.
 
-8.2 Performance
+9.2 Performance
 ---------------
 
 The start-up figures below are the worst over every corner, -40 C and
@@ -1240,18 +1355,18 @@ commit 8b453d8 (extracted). The peaks and settling cover all six outputs.
      - fs_hot, 105 C
 
 The kick current that MNK sinks from PG with the core off is given with the
-start-up block's own run in section 9.1. The PG sense has two costs. Start-up
+start-up block's own run in section 10.1. The PG sense has two costs. Start-up
 is slower than with the start-up block of the first release, and the
 start-up block draws 0.339 uA at ff_hot and 105 C, above the 0.3 uA budget
 of the architecture but inside the 0.5 uA limit of startup_current. The
 design notes (section 1.11) record the three attempts that led to this
 circuit.
 
-9 Layout and area
-=================
+10 Layout and area
+==================
 
-9.1 Drawn blocks
-----------------
+10.1 Drawn blocks
+-----------------
 
 Each drawn block is placed and wired by one Magic Tcl script in layout/, and
 each has a sign-off configuration of its own. That configuration checks DRC
@@ -1347,8 +1462,8 @@ extracted run, and its budget of 9,500 um² is not yet checked. No drawn
 block has edge pins or rails yet (the review of the first release,
 finding E3).
 
-9.2 Matching
-------------
+10.2 Matching
+-------------
 
 The placement of each drawn block is listed below.
 
@@ -1415,8 +1530,8 @@ Bits 4 to 1 sit exactly about the centre and the fixed part within 0.14 um
 of it. Bit 0 is a single unit, so it can only sit next to the centre, on one
 of the four units around it.
 
-9.3 Layout pictures
--------------------
+10.3 Layout pictures
+--------------------
 
 The pictures below are generated from the layouts by scripts/layout_png.py
 (`make pictures`). The picture of shim_core was drawn at commit a134a4a,
@@ -1435,7 +1550,7 @@ shim_cascode at commit 8b453d8.
 
    Layout of shim_startup
 
-10 Typical curves
+11 Typical curves
 =================
 
 The curves below were drawn by scripts/plots.tcl (`make plots`) at commit
@@ -1444,7 +1559,7 @@ extracted (capacitance only) and the schematic output bank. They show the
 four plain outputs only, with the start-up block of the first release, and
 they have not been drawn again for this release. The start-up and brown-out
 curves therefore show the overshoot that the present start-up block limits
-(section 8). Each names its corners in its footnote.
+(section 9). Each names its corners in its footnote.
 
 .. figure:: plots/trim_sweep.png
 

@@ -294,6 +294,47 @@ over all six outputs (`signoff run signoff/shim_bias.toml` at commit
 Those rows give the total peak only, and the share of the amplifier's own
 slewing, once PG no longer undershoots, has not been measured.
 
+1.14 Sink mirror in triode with a short RB
+------------------------------------------
+
+The first cut of shim_sinkbank had RB of 85 um of res_high_po_0p69 (about
+40 kOhm) and cascodes of 5/0.5 a finger. At tt, code 16 and -40 C the drain
+of MNB sat at 45 mV, because I·RB of 83 mV was largely spent on VGS(MNCB),
+which is 36 mV above VGS(MNB) with its body effect. The mirror devices were
+in triode, and a sink moved from 7.90 uA at 0.2 V to 8.30 uA at 0.9 V and
+8.52 uA at 1.5 V, about 3.3% below and 2.7% above its VDD/2 value inside the
+window. With RB of 170 um the sinks held within 0.45% at code 16, but at
+code 0 and -40 C the mirror drain fell to 56 mV to 66 mV and the worst sink
+moved by 1.94% (fs process, -40 C). RB is now four segments of 50 um (about
+94 kOhm) and the cascodes are 10/0.5 a finger. The mirror drain sits at
+94 mV to 103 mV at code 0 and -40 C and at 0.43 V to 0.47 V at code 31 and
+105 C, and the worst sink moves by 0.70% (code 31, 105 C), with the knee at
+0.12 V to 0.26 V. These figures come from DC sweeps of one sink from 0 V to
+1.98 V on a netlist of the same circuit written before the schematic was
+drawn, at codes 0, 16 and 31, every process and -40 C and 105 C, with the
+sign-off corner models, the extracted netlists of blocks 1 to 3 and VDD at
+each corner's own supply.
+
+1.15 RB shorted still copies within 3%
+--------------------------------------
+
+The slip first tried as the sink bank's planted fault shorts RB, so NCB and
+NMB are one net. MNB and MNO1 to MNO4 then sit in triode at equal drain
+voltages, about 34 mV at tt, and still copy. The function bench gave the
+sinks 10.14 uA at tt against 10.04 uA without the fault, and 2.7% to 3.0%
+off at the other corners, so typical_output (9.7 uA to 10.3 uA) does not
+catch it. The sinks' change over 0.35 V to VDD - 0.2 V rose from 0.080% to
+0.103% without the fault to 4.95% to 6.46% with it, at every corner, so
+output_compliance does. The planted fault is the other slip, the sink
+cascode gates wired to NMB. MNO1 to MNO4 are then left with 17 mV to 43 mV
+across them, the sinks fall to 5.09 uA at tt (44% to 56% low at every
+corner) and typical_output catches it from the function bench alone. The
+six sourcing outputs did not move under either fault. These figures come
+from the function and compliance benches (`signoff sim --samples 0`) on
+patched copies of the working tree between commits 7ab30e0 and 4c6aa0f,
+blocks 1 to 3 extracted, and the drain voltages from operating points of
+the same decks.
+
 2 Layout
 ========
 

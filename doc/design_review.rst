@@ -291,9 +291,9 @@ its own. It found the six faults below.
 
 The fourth review read the plan of the second release in the architecture,
 section 11, against the specification and the built first release. It found
-the four faults below, and the plan was fixed. shim_rcbank is built as a
-schematic and takes part in `signoff run`, while shim_sinkbank is not built
-yet and neither block is drawn.
+the four faults below, and the plan was fixed. shim_rcbank and
+shim_sinkbank are built as schematics and take part in `signoff run`, and
+neither block is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -315,11 +315,11 @@ yet and neither block is drawn.
        counted. Each amplifier of shim_rcbank draws 2 x I/20, 1.00 uA at
        tt and code 16.
      - power bench printing both figures
-     - Partly met. With shim_rcbank in place the VDD pin reads 148.1 uW at
-       tt (copy of the power bench measuring six outputs, schematic,
-       design notes 4.9) and 148.2 uW in `signoff run`, commit 8b453d8.
-       shim_sinkbank is not built yet, so the figure with the sink loads'
-       supply has not been measured.
+     - Met. With both banks in place `signoff run`, commit 1ac4a8c, gives
+       152.7 uW at the VDD pin (supply_power) and 225.0 uW with the sink
+       loads' supply counted (project row supply_power_with_sinks, at
+       most 230 uW), both at tt with blocks 1 to 3 extracted. The sink
+       bank draws 2.5 uA at tt.
    * - D2
      - A pfet diode load holds a sink at VDD - VSG(p), about 0.40 V at
        sf_cold and 1.62 V, below the planned window start of 0.6 V, so the
@@ -330,8 +330,12 @@ yet and neither block is drawn.
        loads.
      - compliance bench on the sinks from 0.35 V, sink_knee reported at
        -40 C
-     - Open. shim_sinkbank is not built yet (architecture, section 11.7,
-       step 5), so neither the bench nor the row exists.
+     - Met. The compliance bench sweeps each sink from 0.35 V to
+       VDD - 0.2 V with a pfet_01v8 100/2 diode on every other sink, and
+       output_compliance reads at most 0.205% (fs_hot, code 10, -40 C).
+       sink_knee reads 0.122 V to 0.130 V at -40 C and 0.178 V to
+       0.191 V at 105 C, every corner (`signoff run`, commit 1ac4a8c,
+       blocks 1 to 3 extracted).
    * - D3
      - The amplifier must pull the cascode gate to about 0.30 V at sf_cold,
        1.62 V and code 21. A folded stage whose NMOS cascodes are biased

@@ -1,25 +1,28 @@
 # shim-bias
 
 shim-bias is a 10 uA constant-gm current reference with four wide-swing
-cascoded PMOS outputs and two regulated-cascode PMOS outputs on SKY130
-(sky130A). It biases the analog front end of
+cascoded PMOS outputs, two regulated-cascode PMOS outputs and four
+wide-swing cascoded NMOS sinks on SKY130 (sky130A). It biases the analog front end of
 an optical-link receiver and runs from 1.62 V to 1.98 V over -40 C to 105 C.
 An NMOS beta multiplier sets the current through a trimmed res_high_po source
 resistor, and its PMOS mirror is a wide-swing cascode whose gates are biased
 through a resistor in the input branch. The two regulated outputs hold the
 drain of each copy at the drain of the input mirror device (PD) with a
 folded-cascode error amplifier, for loads that need a higher output
-resistance. A kick circuit starts the core and restarts it after a supply
+resistance. The sinks take a quarter of the current from one more PMOS
+copy into an NMOS mirror whose cascode gates are biased through a resistor
+in the same way, for loads that need their bias pulled to ground. A kick
+circuit starts the core and restarts it after a supply
 dip, and it stops as soon as a sense of PG sees the mirror conduct, so PG is
 not driven past its operating point. An enable pin shuts the reference down
 and restarts it. The leaf blocks are xschem schematics and the top level is
 hand-written SPICE. The start-up block, the core and the cascode mirror are
 drawn in Magic, and sign-off simulates their extracted netlists with the
-schematic output bank and the schematic regulated bank.
+output bank, the regulated bank and the sink bank as schematics.
 
 ## 1 Block diagram
 
-The five leaf blocks are wired as shown below.
+The six leaf blocks are wired as shown below.
 
 ```
  VDD ──┬──────────────┬──────────────────────────┬──────────────────────────
@@ -35,54 +38,71 @@ The five leaf blocks are wired as shown below.
                       │ MN2 (8 x MN1)            │   IRC1, IRC2 ─► loads
                       │ MN1 (diode, NG)          │
                       │ RS = 25 Ru + 16, 8, 4, 2, 1 Ru ◄── TRIM4..0
+                      │                          │ shim_sinkbank
+                      │                          │ MPS0 90/6, MPCS0 60/0.5
+                      │                          │ RB (94 k) from NCB to NMB
+                      │                          │ MNCB 10/0.5, MNB 25/6
+                      │                          │ MNCO1..4 40/0.5 (gate NCB)
+                      │                          │ MNO1..4 100/6 (gate NMB)
+                      │                          │   ISNK1..4 ◄─ loads
  VSS ──┴──────────────┴──────────────────────────┴──────────────────────────
 ```
 
 ## 2 Results
 
 The figures below come from one `signoff run signoff/shim_bias.toml` at
-commit 8b453d8, in which shim_startup, shim_core and shim_cascode are
-extracted from their layouts (capacitance only) and shim_outbank, which the
-specification keeps as a schematic, and shim_rcbank, which is not drawn
-yet, are simulated from their schematics. Sign-off reports such a figure as
-"on the schematic" whenever one block is a schematic, so the netlist column
-states what was simulated. Worst means the worst value over the five
-corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), any listed points and the
-rows that repeat a row at the trimmed code, and over all six outputs.
+commit 1ac4a8c, which ended in SIGNOFF PASS. In it shim_startup, shim_core
+and shim_cascode are extracted from their layouts (capacitance only), and
+shim_outbank, which the specification keeps as a schematic, and
+shim_rcbank and shim_sinkbank, which are not drawn yet, are simulated from
+their schematics. Sign-off reports such a figure as "on the schematic"
+whenever one block is a schematic, so the netlist column states what was
+simulated. Worst means the worst value over the five corners (tt, ss_cold,
+ff_hot, sf_cold, fs_hot), any listed points and the rows that repeat a row
+at the trimmed code, and over all ten outputs.
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| typical_output | 9.7 uA to 10.3 uA | 10.02 uA | tt | blocks 1 to 3 extracted | signoff run |
-| trimmed_accuracy | 4% | 1.45% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 extracted | signoff run |
-| output_compliance | 1.5% | 0.049% | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| line_regulation | 2% | 0.155% | fs_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| startup_time | 10 us | 4.50 us | ss_cold | blocks 1 to 3 extracted | signoff run |
-| startup_time_mismatch | 10 us | 4.21 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
+| typical_output | 9.7 uA to 10.3 uA | 10.04 uA | tt | blocks 1 to 3 extracted | signoff run |
+| trimmed_accuracy | 4% | 1.70% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 extracted | signoff run |
+| output_compliance | 1.5% | 0.205% | fs_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| line_regulation | 2% | 0.274% | fs_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| startup_time | 10 us | 6.05 us | ss_cold | blocks 1 to 3 extracted | signoff run |
+| startup_time_mismatch | 10 us | 5.42 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
 | startup_current | 0.5 uA | 0.339 uA | ff_hot, 105 C | blocks 1 to 3 extracted | signoff run |
-| output_mismatch | 1.5% at 3 sigma | 1.09% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
-| supply_power | 230 uW | 148.2 uW | tt | blocks 1 to 3 extracted | signoff run |
-| enable_restart | 10 us | 3.08 us | ss_cold | blocks 1 to 3 extracted | signoff run |
-| shutdown_output | 0.1 uA | 0.00047 uA | fs_hot | blocks 1 to 3 extracted | signoff run |
-| model_agreement | 2% | 0.508% | fs_hot, code 15, 1.62 V | model against blocks 1 to 3 extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 1.17% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
+| supply_power | 230 uW | 152.7 uW | tt | blocks 1 to 3 extracted | signoff run |
+| enable_restart | 10 us | 5.19 us | ss_cold | blocks 1 to 3 extracted | signoff run |
+| shutdown_output | 0.1 uA | 0.00060 uA | ff_hot | blocks 1 to 3 extracted | signoff run |
+| model_agreement | 2% | 0.540% | fs_hot | model against blocks 1 to 3 extracted | signoff run |
+| supply_power_with_sinks (project row) | 230 uW | 225.0 uW | tt | blocks 1 to 3 extracted | signoff run |
 | kick_released (project row) | 50 mV | 0.00003 mV | fs_hot, 105 C | blocks 1 to 3 extracted | signoff run |
-| brownout_recovery (project row) | 10 us | 6.29 us | sf_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
+| brownout_recovery (project row) | 10 us | 6.73 us | sf_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
 | loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| startup_peak (project row) | 2 | 1.85 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| restart_peak (project row) | 2 | 1.91 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| startup_settling (project row) | 10 us | 6.66 us | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
+| startup_peak (project row) | 2 | 1.79 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| restart_peak (project row) | 2 | 1.89 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
+| startup_settling (project row) | 10 us | 7.04 us | ss_cold, 105 C | blocks 1 to 3 extracted | signoff run |
 | rc_compliance (project row) | 0.01% | 0.000016% | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
 | rc_loop_peaking (project row) | 1 dB | 0 dB | every corner, 0.2 pF and 10 pF | blocks 1 to 3 extracted | signoff run |
-| rc_release (project row) | 10 us | 2.79 us | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
+| rc_release (project row) | 10 us | 2.86 us | sf_cold, -40 C | blocks 1 to 3 extracted | signoff run |
+| sink_knee (reported) | none | 0.122 V to 0.191 V | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
+| sink_output_resistance (reported) | none | 64 MOhm to 121 MOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
 | rc_output_resistance (reported) | none | 460 GOhm to 1,402 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
 | plain_output_resistance (reported) | none | 0.177 GOhm to 0.215 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| supply_power_corners (reported) | none | 94.4 uW to 235.3 uW | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
-| untrimmed_output (reported) | none | 7.09 uA to 14.46 uA | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
-| temperature_drift (reported) | none | 39.1% to 39.3% | every corner | blocks 1 to 3 extracted | signoff sim, commit a734c4c |
-| input_branch_slack (reported) | none | 106.7 mV | sf_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 extracted | signoff run |
+| supply_power_corners (reported) | none | 97.3 uW to 242.5 uW | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
+| untrimmed_output (reported) | none | 7.09 uA to 14.49 uA | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
+| temperature_drift (reported) | none | 39.0% to 39.3% | every corner | blocks 1 to 3 extracted | signoff run |
+| input_branch_slack (reported) | none | 106.6 mV | ss_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 extracted | signoff run |
 
-The supply power at ff_hot and fs_hot (1.98 V, 105 C, untrimmed code 16,
-where each output carries 14.5 uA) is above 230 uW. The specification
-binds supply power at typical only, so those corners are reported.
+The sinks are the slowest outputs at start-up, because their input branch
+charges the gates of MNB and MNO1 to MNO4 with a quarter of the current.
+startup_time, enable_restart, brownout_recovery and startup_settling are
+therefore set by the sinks. The output mismatch row reads the largest of
+the spreads within the plain outputs, within the regulated outputs and
+within the sinks. The supply power at ff_hot and fs_hot (1.98 V, 105 C,
+untrimmed code 16, where each output carries 14.5 uA) is above 230 uW. The
+specification binds supply power at typical only, so those corners are
+reported.
 
 Each drawn block also has a configuration of its own, which checks its DRC in
 the kit's KLayout deck and in Magic's full rules, its LVS against the
@@ -107,18 +127,19 @@ The reported rows for a receiver designer (output noise, supply rejection
 against frequency, supply current when shut down and the transconductance
 of a load) are in doc/datasheet.rst, section 4.
 
-The planted faults are caught. The kick gate tied to VSS fails startup_time
-in shim_bias.toml. The amplifier inputs of IRC1 swapped fail rc_compliance.
-The 16-unit RS segment drawn with 8 units, in schematic and layout alike,
-fails model_agreement, because the model's unit count against code is the
-drawn one and no fit reaches the slipped currents. An RS segment contact
-left out of the core's layout fails the LVS of shim_core. signoff/pending
-lists every row and part that is not met or not built yet, and CI prints
-it. The NMOS sink bank of the specification's later step is not built yet
-and stands there. The ends of the trim range and the crossing corners were
-run outside CI for the first release (`make range-ends`, `make crossings`),
-and doc/design_notes.rst records their figures. They have not been run again
-with the regulated bank and the new start-up block.
+The planted faults are caught in the same run. The kick gate tied to VSS
+fails startup_time. The amplifier inputs of IRC1 swapped fail
+rc_compliance. The gates of the four sink cascodes wired to NMB instead of
+NCB fail typical_output. The 16-unit RS segment drawn with 8 units, in
+schematic and layout alike, fails model_agreement, because the model's unit
+count against code is the drawn one and no fit reaches the slipped currents.
+An RS segment contact left out of the core's layout fails the LVS of
+shim_core. signoff/pending lists every row and part that is not met or not
+built yet, and CI prints it. The ends of the trim range and the crossing
+corners were run outside CI for the first release (`make range-ends`, `make
+crossings`), and doc/design_notes.rst records their figures. They have not
+been run again with the regulated bank, the sink bank and the new start-up
+block.
 
 ## 3 Layout
 
@@ -149,6 +170,7 @@ the start-up and loop benches can measure and inject there.
 | TRIM4 to TRIM0 | input, VDD domain | Trim code 0 to 31, default 16. A higher code gives more current |
 | IOUT1 to IOUT4 | output | 10 uA sourced into loads between 0.2 V and VDD - 0.6 V |
 | IRC1, IRC2 | output | 10 uA sourced through a regulated cascode into loads between 0.2 V and VDD - 0.6 V |
+| ISNK1 to ISNK4 | output | 10 uA sunk from loads between 0.35 V and VDD - 0.2 V |
 
 ## 5 Use
 
@@ -207,7 +229,7 @@ The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | The five leaf schematics and the xschemrc |
+| xschem/ | The six leaf schematics and the xschemrc |
 | spice/ | shim_bias.spice, the hand-written top level |
 | benches/ | ngspice decks, their shared pieces, the trim and model command benches, and the plot decks in plots/ |
 | layout/ | One Magic Tcl script for each drawn block |
