@@ -28,7 +28,7 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 .include benches/sinks.spice
 
 .control
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) v(vdd)
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) i(vms1) i(vms2) i(vms3) i(vms4) v(vdd)
 
 * ============================================================================
 * Operating point
@@ -41,7 +41,7 @@ save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2) v(vdd)
 * failing until a result is set.
 setplot const
 let results  = 0*vector(13)
-let currents = 0*vector(6)
+let currents = 0*vector(10)
 
 op
 let currents[0] = i(vm1)
@@ -50,6 +50,10 @@ let currents[2] = i(vm3)
 let currents[3] = i(vm4)
 let currents[4] = i(vmr1)
 let currents[5] = i(vmr2)
+let currents[6] = i(vms1)
+let currents[7] = i(vms2)
+let currents[8] = i(vms3)
+let currents[9] = i(vms4)
 let results[5]  = (vecmin(currents) ge 1e-6) * (vecmax(currents) le 50e-6)
 let results[6]  = v(vdd)
 
@@ -58,7 +62,7 @@ let results[6]  = v(vdd)
 * ============================================================================
 
 * Ten points a decade put 10 Hz, 10 kHz, 100 kHz, 1 MHz and 10 MHz at
-* indices 0, 30, 40, 50 and 60. Each figure is the worst of the six outputs,
+* indices 0, 30, 40, 50 and 60. Each figure is the worst of the ten outputs,
 * the magnitude of the current change over the DC current, per volt of
 * ripple on the supply pin.
 ac dec 10 10 10meg
@@ -68,7 +72,7 @@ foreach point 0 30 40 50 60
   let target = 10*10^($point/10)
   let worst  = 0
   let index  = 0
-  foreach meter vm1 vm2 vm3 vm4 vmr1 vmr2
+  foreach meter vm1 vm2 vm3 vm4 vmr1 vmr2 vms1 vms2 vms3 vms4
     let response = mag(i($meter))
     let change   = response[$point]/ripple[$point]/currents[index]*100
     let worst    = max(worst, change)

@@ -373,7 +373,7 @@ regulated outputs.
      - shim_bias, 8b453d8
    * - brownout_recovery
      - 10 us
-     - 6.29 us
+     - 6.73 us
      - sf_cold, dip to 1.07 V
      - extracted
      - shim_bias, 8b453d8
@@ -391,8 +391,8 @@ regulated outputs.
      - shim_bias, 8b453d8
    * - startup_settling
      - 10 us
-     - 6.656 us
-     - ss_cold, -40 C
+     - 7.037 us
+     - ss_cold, 105 C
      - extracted
      - shim_bias, 8b453d8
    * - loop_peaking
@@ -520,7 +520,7 @@ ff_hot and fs_hot.
      - shim_bias, 8b453d8
    * - restart_peak_trimmed_low_res
      - 2 times final
-     - 1.912
+     - 1.886
      - ff_hot, code 10, -40 C
      - extracted
      - shim_bias, 8b453d8
@@ -1192,8 +1192,13 @@ section 4.9, schematic runs made before commit 8b453d8).
 
 IRC1 and IRC2 have no rows of their own for line regulation, supply
 rejection, noise or drift. The line, compliance, start-up, restart,
-brown-out, mismatch and supply rejection benches measure all six outputs and
-give the worst of them. The drift bench prints the regulated outputs beside
+brown-out, mismatch and supply rejection benches measure all ten outputs
+and give the worst of them. With the sinks measured, the supply rejection
+bench at tt gives 0.364 %/V at 10 Hz (`signoff sim` of the psrr bench at
+tt, blocks 1 to 3 extracted, on the working tree of commit 349fcb2),
+against 0.251 %/V over the six sourcing outputs in `signoff run` at commit
+1ac4a8c, so a sink follows the supply more than a source does at low
+frequency. The drift bench prints the regulated outputs beside
 the plain ones, and the noise bench reads IOUT1 only (section 4.6). The planted fault that swaps the inputs of the first
 amplifier is caught by rc_compliance in the same run (100% at ff_hot,
 -40 C).
@@ -1311,7 +1316,9 @@ start-up path runs as at power-up.
 
 The start-up figures below are the worst over every corner, -40 C and
 105 C and the trimmed codes, from `signoff run signoff/shim_bias.toml` at
-commit 8b453d8 (extracted). The peaks and settling cover all six outputs.
+commit 1ac4a8c (extracted). Every figure covers all ten outputs, and the
+sinks, whose input branch charges the gates of MNB and MNO1 to MNO4 with a
+quarter of the current, are the last to arrive.
 
 .. list-table::
    :header-rows: 1
@@ -1323,27 +1330,27 @@ commit 8b453d8 (extracted). The peaks and settling cover all six outputs.
      - Where
    * - Supply ramp end to every output at 90%
      - 10 us
-     - 4.496 us
+     - 6.055 us
      - ss_cold
    * - Peak over final after the ramp
      - 2
-     - 1.851
+     - 1.790
      - ff_hot, code 10, -40 C
    * - Peak over final after EN rises
      - 2
-     - 1.912
+     - 1.886
      - ff_hot, code 10, -40 C
    * - Supply ramp end to every output within 1%
      - 10 us
-     - 6.656 us
-     - ss_cold, -40 C
+     - 7.037 us
+     - ss_cold, 105 C
    * - EN rising edge to every output at 90%
      - 10 us
-     - 3.080 us
+     - 5.188 us
      - ss_cold
    * - Recovery from a 20 us supply dip
      - 10 us
-     - 6.29 us
+     - 6.73 us
      - sf_cold, dip to 1.07 V
    * - Start-up block current with the core running
      - 0.5 uA
