@@ -1568,3 +1568,23 @@ alone moved the failure to the step from 31 to 0 at 15.05 us, on the core
 node. The core law now settles over tau_core = 20 ns through a ddt term on
 the core node, which leaves its operating point unchanged, and the logic
 width of 0.1 V was kept. Both code steps now run at every corner (note 4.7).
+
+5.11 Model core node ran off below zero
+---------------------------------------
+
+With the sf_cold card, a fresh operating point at 105 C and 1.98 V sent the
+model's core node to -8.8e23 V, where the core law is flat and ngspice took
+the near-zero current as converged. Every output then read 3e-37 A, and
+the sf_cold row of `make grid` read 0 uA and 100% (grid run outside CI,
+model fitted with the sinks). The core law now has a term that slopes back
+from below a 10 mV level and leaves the root, some microamperes up,
+untouched. model_agreement printed the same figures at every corner before
+and after, and a tcltest case holds that operating point.
+
+5.12 Drift bench sized for six outputs
+--------------------------------------
+
+The drift bench kept its results in a vector sized for three temperatures
+of six outputs, so with the sinks measured ngspice stopped on an index out
+of range and temperature_drift gave no value (`signoff sim` at tt). The
+vector is now sized from the list of ammeters.
