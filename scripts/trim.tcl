@@ -13,6 +13,8 @@ namespace eval shim::trim {
     variable running_high 50e-6
     variable tie_pct      1e-6
     variable flat_pct     1
+    variable step_low     0.5
+    variable step_high    10
     variable settle_pct   0.2
     variable failing_pct  100
     variable number       {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -111,6 +113,48 @@ proc shim::trim::check_rising {rows} {
     }
 }
 
+# Each code removes at least one RS unit, and the drawn array steps by 1.8 %
+# to 5.4 % (trim_step rows, extracted), so a step far outside that is a stuck
+# bit, a spike or a misread code.
+proc shim::trim::check_steps {rows} {
+    variable step_low
+    variable step_high
+    set previous {}
+    foreach row $rows {
+        lassign $row code current
+        if {$previous ne ""} {
+            set step [expr {($current / [lindex $previous 1] - 1) * 100}]
+            if {$step < $step_low || $step > $step_high} {
+                throw {SHIM TRIM SWEEP} [format "the step from code %d at %.4g uA to code %d at %.4g uA is %.3g %%, outside %.3g %% to %.3g %%" \
+                    [lindex $previous 0] [expr {[lindex $previous 1] * 1e6}] $code [expr {$current * 1e6}] \
+                    $step $step_low $step_high]
+            }
+        }
+        set previous $row
+    }
+}
+
+# A chosen code lies within half a step of the target, ties within tie_pct
+# allowed, and the target lies between its neighbours. Both hold for any sweep that passed the checks
+# above, so these guard them.
+proc shim::trim::check_pick {rows best target} {
+    variable tie_pct
+    set last    [expr {[llength $rows] - 1}]
+    set current [lindex $rows $best 1]
+    set below   [lindex $rows [expr {max($best - 1, 0)}] 1]
+    set above   [lindex $rows [expr {min($best + 1, $last)}] 1]
+    if {$target < $below || $target > $above} {
+        throw {SHIM TRIM SWEEP} [format "code %d does not bracket %.4g uA between its neighbours, %.4g uA and %.4g uA" \
+            $best [expr {$target * 1e6}] [expr {$below * 1e6}] [expr {$above * 1e6}]]
+    }
+    set step [expr {max($current - $below, $above - $current)}]
+    if {abs($current - $target) > $step / 2.0 + $tie_pct / 100.0 * $target} {
+        throw {SHIM TRIM SWEEP} [format "code %d at %.4g uA lies %.3g %% from %.4g uA, more than half its larger step of %.4g uA" \
+            $best [expr {$current * 1e6}] [expr {abs($current - $target) / $target * 100}] \
+            [expr {$target * 1e6}] [expr {$step * 1e6}]]
+    }
+}
+
 # ============================================================================
 # Code choice
 # ============================================================================
@@ -143,6 +187,7 @@ proc shim::trim::pick {sweep {target 10e-6}} {
 
     check_running $rows
     check_rising $rows
+    check_steps $rows
 
     # Offsets within tie_pct of the target count as equal, so that a tie
     # decided by rounding still goes to the lower code.
@@ -158,14 +203,7 @@ proc shim::trim::pick {sweep {target 10e-6}} {
         }
     }
 
-    # A monotonic sweep always brackets the target about the nearest code,
-    # so this guards the checks above.
-    set below [lindex $rows [expr {max($best - 1, 0)}] 1]
-    set above [lindex $rows [expr {min($best + 1, [llength $rows] - 1)}] 1]
-    if {$target < $below || $target > $above} {
-        throw {SHIM TRIM SWEEP} [format "code %d does not bracket %.4g uA between its neighbours, %.4g uA and %.4g uA" \
-            $best [expr {$target * 1e6}] [expr {$below * 1e6}] [expr {$above * 1e6}]]
-    }
+    check_pick $rows $best $target
     return $best
 }
 

@@ -77,10 +77,10 @@ test trim-nearer-upper {10.06 uA at code 12 beats 9.77 uA at code 11} -body {
 test trim-tie-lower {an exact tie goes to the lower code} -body {
     set rows {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend rows [list $code [expr {2.5e-6 + 0.5e-6 * $code}]]
+        lappend rows [list $code [expr {7.5e-6 + 0.25e-6 * $code}]]
     }
-    shim::trim::pick $rows 10.25e-6
-} -result 15
+    shim::trim::pick $rows 10.125e-6
+} -result 10
 
 test trim-tie-rounded {9.7 uA and 10.3 uA tie, though rounding favours 10.3 uA} -body {
     shim::trim::pick_file [case trim_tie.txt]
@@ -218,8 +218,8 @@ test trim-runaway-code {a sweep with code 31 at 420 uA is refused} -body {
 test trim-window-edges {1 uA and 50 uA themselves lie inside the running window} -body {
     set rows [lreplace [known_sweep] 0 0 {0 1e-6}]
     set rows [lreplace $rows 31 31 {31 50e-6}]
-    shim::trim::pick $rows
-} -result 16
+    shim::trim::check_running $rows
+} -result {}
 
 test trim-glitch {a row at exactly 10 uA out of order is refused} -body {
     range_error {shim::trim::pick_file [case trim_glitch.txt]}
@@ -236,6 +236,43 @@ test trim-bit-reversed {a sweep with the bus in reverse bit order is refused} -b
 test trim-equal-neighbours {two codes with the same current are refused} -body {
     range_error {shim::trim::pick [lreplace [known_sweep] 9 9 [list 9 [lindex [known_sweep] 8 1]]]}
 } -match glob -result {1 {SHIM TRIM SWEEP} {the sweep does not rise from code 8 at 6.375 uA to code 9 at 6.375 uA}}
+
+# ============================================================================
+# Implausible code steps
+# ============================================================================
+
+test trim-spike-top {a sweep whose top code jumps by 77 % is refused} -body {
+    range_error {shim::trim::pick_file [case trim_spike_top.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*trim_spike_top.txt: the step from code 30 at 9.057 uA to code 31 at 16 uA is 76.7 %, outside 0.5 % to 10 %}}
+
+test trim-spike-bottom {a sweep whose code 0 reads 1.5 uA is refused} -body {
+    range_error {shim::trim::pick_file [case trim_spike_bottom.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*trim_spike_bottom.txt: the step from code 0 at 1.5 uA to code 1 at 5 uA is 233 %, outside 0.5 % to 10 %}}
+
+test trim-small-step {a sweep with one step of 0.1 % is refused} -body {
+    range_error {shim::trim::pick_file [case trim_small_step.txt]}
+} -match glob -result {1 {SHIM TRIM SWEEP} {*trim_small_step.txt: the step from code 11 at 6.921 uA to code 12 at 6.928 uA is 0.1 %, outside 0.5 % to 10 %}}
+
+test trim-step-ends {steps of 0.5 % and 10 % themselves are accepted} -body {
+    set rows {}
+    set current 8e-6
+    for {set code 0} {$code < 32} {incr code} {
+        lappend rows [list $code $current]
+        set current [expr {$current * ($code == 20 ? 1.0999 : 1.0051)}]
+    }
+    shim::trim::pick $rows
+} -result 26
+
+# A sweep that passed every check always puts its nearest code within half
+# a step of the target, so the guard is fed a code directly. For 10.1 uA the
+# 6 % sweep's nearest code is 16, and code 15 lies 5.09 % away.
+test trim-pick-far {a code one below the nearest is refused} -body {
+    range_error {shim::trim::check_pick [known_sweep] 15 10.1e-6}
+} -result {1 {SHIM TRIM SWEEP} {code 15 at 9.586 uA lies 5.09 % from 10.1 uA, more than half its larger step of 0.5752 uA}}
+
+test trim-pick-near {the nearest code passes the guard} -body {
+    list [shim::trim::pick [known_sweep] 10.1e-6] [shim::trim::check_pick [known_sweep] 16 10.1e-6]
+} -result {16 {}}
 
 # ============================================================================
 # Sweep files

@@ -106,6 +106,26 @@ write_case trim_bit_reversed.txt "6 % sweep with the trim bus wired in reverse b
     [lmap row $known {list [lindex $row 0] [lindex $known [reversed_bits [lindex $row 0]] 1]}]
 
 # ============================================================================
+# Sweeps with an implausible code step
+# ============================================================================
+
+set gentle [geometric 5e-6 1.02 0]
+write_case trim_spike_top.txt "2 % steps from 5 uA, code 31 jumps to 16 uA" \
+    [with_current $gentle 31 16e-6]
+write_case trim_spike_bottom.txt "3 % steps from 5 uA at code 1, code 0 reads 1.5 uA" \
+    [with_current [geometric 5e-6 1.03 1] 0 1.5e-6]
+
+set stuck {}
+foreach row [geometric 5e-6 1.03 0] {
+    lassign $row code current
+    if {$code >= 12} {
+        set current [expr {$current / 1.03 * 1.001}]
+    }
+    lappend stuck [list $code $current]
+}
+write_case trim_small_step.txt "3 % steps from 5 uA, code 11 to code 12 rises 0.1 %" $stuck
+
+# ============================================================================
 # Tie between neighbours
 # ============================================================================
 
