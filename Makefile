@@ -100,22 +100,22 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl
 # Centroid of each RS segment from the unit positions in the core's GDS
 .PHONY: centroids
 centroids: $(LAYOUT_DIR)/shim_core.gds
-	$(PYTHON_EXE) scripts/centroids.py $<
+	tclsh scripts/centroids.tcl $<
 
 # ============================================================================
 # Layout pictures
 # ============================================================================
 
 # The pictures are committed, and each carries a note that it is generated.
-PYTHON_EXE ?= python3
-PICTURES   := $(DRAWN:%=doc/plots/%_layout.png)
+# Magic draws them on a virtual frame buffer (Debian package xvfb).
+PICTURES := $(DRAWN:%=doc/plots/%_layout.png)
 
 .PHONY: pictures
 pictures: $(PICTURES)
 
-doc/plots/%_layout.png: $(LAYOUT_DIR)/%.gds scripts/layout_png.py
+doc/plots/%_layout.png: $(LAYOUT_DIR)/%.gds scripts/layout_png.tcl
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+	tclsh scripts/layout_png.tcl $< $@
 
 # ============================================================================
 # Behavioural model

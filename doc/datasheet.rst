@@ -1540,7 +1540,7 @@ of the four units around it.
 10.3 Layout pictures
 --------------------
 
-The pictures below are generated from the layouts by scripts/layout_png.py
+The pictures below are generated from the layouts by scripts/layout_png.tcl
 (`make pictures`). The picture of shim_core was drawn at commit a134a4a,
 whose core layout is unchanged at 8b453d8, and those of shim_startup and
 shim_cascode at commit 8b453d8.
