@@ -39,34 +39,33 @@ tran 20n 40u 0 20n
 let ending = 40u
 .include benches/settled.inc
 
-* The plain outputs, the regulated outputs and the sinks are matched within
-* each group, and the largest of the three spreads is the figure.
-let plain     = vector(4)
-let regulated = vector(2)
-let sink      = vector(4)
-let index     = 0
-while index < 4
-  let plain[index] = final[index]
-  let sink[index]  = final[index + 6]
+* The six sourcing outputs are matched as one group, because a user matches
+* a regulated output against a plain one, and the sinks form a group of
+* their own. The larger of the two spreads is the figure.
+let source = vector(6)
+let sink   = vector(4)
+let index  = 0
+while index < 6
+  let source[index] = final[index]
   let index = index + 1
 end
-let regulated[0] = final[4]
-let regulated[1] = final[5]
-let plain_spread = (vecmax(plain) - vecmin(plain))/mean(plain)*100
-let rc_spread    = (vecmax(regulated) - vecmin(regulated))/mean(regulated)*100
-let sink_spread  = (vecmax(sink) - vecmin(sink))/mean(sink)*100
-let spread       = max(max(plain_spread, rc_spread), sink_spread)
+let index = 0
+while index < 4
+  let sink[index] = final[index + 6]
+  let index = index + 1
+end
+let source_spread = (vecmax(source) - vecmin(source))/mean(source)*100
+let sink_spread   = (vecmax(sink) - vecmin(sink))/mean(sink)*100
+let spread        = max(source_spread, sink_spread)
 
 if running
   echo spread_pct = $&spread
-  echo plain_spread_pct = $&plain_spread
-  echo rc_spread_pct = $&rc_spread
+  echo source_spread_pct = $&source_spread
   echo sink_spread_pct = $&sink_spread
 else
   echo reference not running: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo spread_pct = 100
-  echo plain_spread_pct = 100
-  echo rc_spread_pct = 100
+  echo source_spread_pct = 100
   echo sink_spread_pct = 100
 end
 .endc
