@@ -7,9 +7,6 @@ shim-bias rc_loop bench
 .include benches/load.spice
 .include benches/trim_bus.spice
 
-* Total capacitance on each regulated output, the load's own 0.2 pF included.
-.param cload = 0.2p
-
 * ============================================================================
 * Supply and enable
 * ============================================================================
@@ -32,8 +29,11 @@ xdut vdd 0 vdd 0 en trim4 trim3 trim2 trim1 trim0 out1 out2 out3 out4 irc1 irc2
 .include benches/regulated.spice
 .include benches/sinks.spice
 
-cloadr1 loadr1 0 {max(cload - 0.2e-12, 1e-18)}
-cloadr2 loadr2 0 {max(cload - 0.2e-12, 1e-18)}
+* Extra load on each regulated output, over the load's own 0.2 pF. The
+* loop has poles at Gk and at Xk, so it is run with the lightest and the
+* heaviest total load, 0.2 pF and 10 pF, in one process.
+cloadr1 loadr1 0 1e-18
+cloadr2 loadr2 0 1e-18
 
 iinjpc 0 pc dc 0 ac 1
 
@@ -47,7 +47,7 @@ save i(vm1) i(vm2) i(vm3) i(vm4) i(vmr1) i(vmr2)
 
 * Results live in the const plot, because every analysis opens a new plot.
 setplot const
-let results = 0*vector(3)
+let results = 0*vector(5)
 
 op
 let const.results[0] = 1
@@ -67,17 +67,31 @@ let const.results[1] = 20*log10(vecmax(response)/response[0])
 let response = mag(v(xdut.xrcbank.x2)/v(xdut.pd))
 let const.results[2] = 20*log10(vecmax(response)/response[0])
 
+alter cloadr1 = 9.8p
+alter cloadr2 = 9.8p
+ac dec 20 100 1g
+let response = mag(v(xdut.xrcbank.x1)/v(xdut.pd))
+let const.results[3] = 20*log10(vecmax(response)/response[0])
+let response = mag(v(xdut.xrcbank.x2)/v(xdut.pd))
+let const.results[4] = 20*log10(vecmax(response)/response[0])
+
 * ============================================================================
 * Figures
 * ============================================================================
 
 setplot const
 if results[0]
-  let worst = max(results[1], results[2])
+  let light = max(results[1], results[2])
+  let heavy = max(results[3], results[4])
+  let worst = max(light, heavy)
   echo rc_peaking_db = $&worst
+  echo rc_peaking_light_db = $&light
+  echo rc_peaking_heavy_db = $&heavy
 else
   echo reference not running at the operating point: an output is outside 1 uA to 50 uA
   echo rc_peaking_db = 100
+  echo rc_peaking_light_db = 100
+  echo rc_peaking_heavy_db = 100
 end
 .endc
 

@@ -63,16 +63,16 @@ let const.supply    = v(vramp)
 * Knee of each sink
 * ============================================================================
 
-* The sweep runs from VDD/2 down to 0.05 V in 10 mV steps, because each
-* point of the whole reference takes about 0.4 s. The knee is the lowest
+* The sweep runs from VDD/2 down to 0.05 V in 20 mV steps, because each
+* point of the whole reference takes about 1 s. The knee is the lowest
 * voltage from which every point up to VDD/2 lies within 1.5%, interpolated
 * between the last point inside and the first outside. A sink that leaves
 * the band just below VDD/2, or a sweep that stops short, reads VDD.
 let top = const.supply/2
-dc vsweep $&top 0.05 -10m
+dc vsweep $&top 0.05 -20m
 let knee   = const.supply + 0*vector(4)
 let points = length(v(sweep))
-let usable = (points ge 50) * (v(sweep)[points - 1] lt 0.051)
+let usable = (points ge 35) * (v(sweep)[points - 1] lt 0.061)
 let output = 0
 if usable
   foreach meter vms1 vms2 vms3 vms4
