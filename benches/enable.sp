@@ -45,6 +45,12 @@ let ending = 40u
 .include benches/settled.inc
 let running_before = running
 
+* The supply ramp starts the reference as the start-up bench does, so the
+* same run gives the start-up peak, taken from the start of the ramp.
+let edge = 0
+.include benches/overshoot.inc
+let startup_peak = peak
+
 let ending = 110u
 .include benches/settled.inc
 
@@ -78,9 +84,11 @@ let edge = 70u
 
 if running_before
   echo off_ua = $&off
+  echo startup_peak_ratio = $&startup_peak
 else
   echo reference not running before shutdown: an output is outside 1 uA to 50 uA or still moving at 40 us
   echo off_ua = 1e6
+  echo startup_peak_ratio = 100
 end
 
 if running_before * running
