@@ -121,6 +121,18 @@ set strip_y       [expr {$channel - 4.6775}]
 set block_w       165.9
 set block_h       44.1
 
+# The substrate ring's implant sets the outline, 0.125 um beyond the ring
+set edge_left     -0.125
+set edge_bottom   -0.125
+set edge_right    [expr {$block_w + 0.125}]
+set edge_top      [expr {$block_h + 0.125}]
+
+# Rails in metal3 along the top and bottom edges, risers at both row ends
+set vdd_rail_low  38.3
+set vss_rail_high 2.6
+set riser_left    {-0.125 3.0}
+set riser_right   {150.7 153.7}
+
 # Bus spans, measured from a row centre towards the gate channel
 set span_a        {2.0 4.8}
 set span_b        {-3.3 -0.5}
@@ -307,26 +319,61 @@ rect nsd $ring_left [expr {$channel - 0.25}] $tap_end [expr {$channel + 0.25}]
 rect locali [expr {$ring_left + 0.1}] [expr {$channel - 0.165}] [expr {$tap_end - 0.085}] [expr {$channel + 0.165}]
 rect nsc [expr {$ring_left + 0.5}] [expr {$channel - 0.085}] [expr {$tap_end - 0.165}] [expr {$channel + 0.085}]
 
-# VDD buses onto the well ring
-foreach row [list $row_low $row_high] toward {1 -1} {
-    lassign [span $row $toward $span_vdd] y0 y1
-    rect via1 [expr {$ring_left + 0.05}] [expr {$y0 + 0.1}] [expr {$ring_left + 0.45}] [expr {$y1 - 0.1}]
-    rect via1 [expr {$ring_right - 0.45}] [expr {$y0 + 0.1}] [expr {$ring_right - 0.05}] [expr {$y1 - 0.1}]
+# The well ring meets the lower VDD bus at one point only, so no supply
+# current runs in the ring or its local interconnect
+lassign [span $row_low 1 $span_vdd] y0 y1
+rect via1 [expr {$ring_left + 0.05}] [expr {$y0 + 0.1}] [expr {$ring_left + 0.45}] [expr {$y1 - 0.1}]
+
+# ============================================================================
+# Supply rails
+# ============================================================================
+
+# The VDD rail feeds the mirror sources and nothing else, so the level above
+# must take no other block's supply through it. It lies over the upper source
+# bus and reaches the lower one through a riser at each end of the rows.
+# The mirror draws 20 uA. The rail (met3, 0.047 Ohm/sq, 28 sq, 1.3 Ohm end
+# to end), each riser (14 sq, 0.64 Ohm) and the lower bus (met2, 0.125
+# Ohm/sq, 55 sq, 6.8 Ohm fed at both ends) keep every source within about
+# 40 uV of the rail, wherever the rail is tapped. That is 0.02% of the 0.2 V
+# mirror VDS at sf_cold. MPA and MPB alternate along each bus, so their
+# sources differ by far less.
+set high_vdd [span $row_high -1 $span_vdd]
+set low_vdd  [span $row_low 1 $span_vdd]
+rect metal3 $edge_left $vdd_rail_low $edge_right $edge_top
+via2 [expr {$ring_left + 0.9}] [lindex $high_vdd 0] [expr {$ring_right - 0.9}] [lindex $high_vdd 1]
+
+bus metal2 $edge_left $ring_left $low_vdd
+foreach riser [list $riser_left $riser_right] {
+    lassign $riser x0 x1
+    rect metal3 $x0 [lindex $low_vdd 0] $x1 $vdd_rail_low
+    via2 $x0 [lindex $low_vdd 0] $x1 [lindex $low_vdd 1]
 }
+
+# VSS carries only the substrate ring, which the rail straps along its foot
+rect metal3 $edge_left $edge_bottom $edge_right $vss_rail_high
+rect metal2 $edge_left $edge_bottom $edge_right $vss_rail_high
+rect via1 0.6 0.12 [expr {$block_w - 0.6}] 0.38
+via2 0.6 1.0 [expr {$block_w - 0.6}] [expr {$vss_rail_high - 0.2}]
 
 # ============================================================================
 # Ports and probed nets
 # ============================================================================
 
-pin VDD metal1 $ring_left 8.0 [expr {$ring_left + 0.5}] 9.0 1
-pin VSS metal1 0 8.0 0.5 9.0 2
-pin PG  metal1 60.0 [expr {$channel - 0.5}] 62.0 [expr {$channel + 0.5}] 3
-pin PC  metal3 [lindex $pc_spine 0] 19.0 [lindex $pc_spine 1] 20.0 4
-pin NC  metal2 157.0 [lindex $bus_a_high 0] 158.0 [lindex $bus_a_high 1] 5
+# PG, PC and NC leave at the right edge, PD at the left
+bus metal2 [lindex $pg_exit 0] $edge_right $pg_bus
+bus metal2 [expr {$cascode_x + 4.2}] $edge_right $bus_a_high
+set pc_exit [list [expr {$channel + 1.3}] [expr {$channel + 2.3}]]
+rect metal3 [lindex $pc_spine 0] [lindex $pc_exit 0] $edge_right [lindex $pc_exit 1]
+bus metal2 $edge_left 2.0 $bus_a_low
 
-# PD, the drain of MPA, leaves on the lower A bus across the rings
-bus metal2 0 2.0 $bus_a_low
-pin PD  metal2 0 [lindex $bus_a_low 0] 1.0 [lindex $bus_a_low 1] 6
+set pin_left  [expr {$edge_left + 1.0}]
+set pin_right [expr {$edge_right - 1.0}]
+pin VDD metal3 $edge_left $vdd_rail_low $edge_right $edge_top 1
+pin VSS metal3 $edge_left $edge_bottom $edge_right $vss_rail_high 2
+pin PG  metal2 $pin_right [lindex $pg_bus 0] $edge_right [lindex $pg_bus 1] 3
+pin PC  metal3 $pin_right [lindex $pc_exit 0] $edge_right [lindex $pc_exit 1] 4
+pin NC  metal2 $pin_right [lindex $bus_a_high 0] $edge_right [lindex $bus_a_high 1] 5
+pin PD  metal2 $edge_left [lindex $bus_a_low 0] $pin_left [lindex $bus_a_low 1] 6
 
 box 100.0 [lindex $bus_b_high 0] 101.0 [lindex $bus_b_high 1]
 label B c metal2

@@ -147,6 +147,13 @@ set array_h   [expr {($rows - 1)*$pitch_y + $unit_h}]
 set track_w   0.8
 set stub_w    0.5
 
+# Outline: VSS rail on the left edge, trim inputs at the foot, analog nets
+# at the top
+set edge_left   0.2
+set edge_bottom 0.1
+set edge_top    62.0
+set rail_right  2.7
+
 proc column_x {column} {
     global array_x pitch_x
     return [expr {$array_x + $column*$pitch_x}]
@@ -440,7 +447,6 @@ foreach index {0 10} {
     rect metal1 [expr {[mn_left $index] + 0.03}] [expr {$band_low - 0.085}] \
                 [expr {[mn_left $index] + 2.55}] [expr {$band_y + 20.83}]
     mcon [expr {[mn_left $index] + 1.29}] $band_low
-    via1 [expr {[mn_left $index] + 1.29}] $vss_strap
 }
 
 # Drains to X on the left strips, sources to S on the right strips
@@ -451,7 +457,6 @@ foreach index {1 2 3 4 6 7 8 9} {
 via1 [expr {[mn_left 5] + 2.435}] $vss_strap 0.40
 
 wire metal2 [mn_left 1] $s_strap [expr {[mn_left 9] + 2.58}] $s_strap 0.5
-wire metal2 [expr {[mn_left 0] + 1.29}] $vss_strap [expr {[mn_left 10] + 1.29}] $vss_strap 0.5
 wire metal2 [mn_left 1] $x_strap [expr {$mnc_x + 13.045}] $x_strap 0.5
 
 # ============================================================================
@@ -532,8 +537,6 @@ for {set index 0} {$index < 4} {incr index} {
 }
 set x [expr {$switch_x + 4*$switch_pitch}]
 strap [expr {$x + 0.625}] $band_right $low_strap
-via1 $band_right $low_strap
-mcon $band_right $low_strap
 
 # ============================================================================
 # Segment ends
@@ -586,8 +589,8 @@ foreach {node columns} {
 
 # The foot of R00 at (7,2) is the return head. A metal2 rise over column 7
 # takes it down to one trunk along the foot of the array, which runs left
-# to the VSS pin and right to the riser from S0. MN1 joins the trunk by a
-# metal3 riser from its source strip. The tap rings carry no current.
+# to the VSS rail and right to the riser from S0. MN1 joins the trunk by a
+# metal3 riser from its source strip.
 set trunk_low   [expr {$array_y - 0.95}]
 set trunk_high  [expr {$array_y + 0.7}]
 set trunk_right [expr {$band_right + 0.4}]
@@ -634,7 +637,9 @@ set wall_x [expr {$mnc_x + 13.19 + 0.425}]
 strap_line $wall_x [expr {$band_y + 11.1}] $wall_x $band_top
 strap_line $wall_x [expr {$band_y + 11.225}] $band_right [expr {$band_y + 11.225}]
 
-# Array ring, broken where the column stubs leave it
+# Array ring, broken where the column stubs leave it. Both rings reach VSS
+# only through the link below, so no current flows in their local
+# interconnect.
 set ring_left   [expr {$array_x - 0.565}]
 set ring_right  [expr {$array_x + $array_w + 0.565}]
 set ring_bottom [expr {$array_y - 0.565}]
@@ -651,11 +656,8 @@ strap_line $ring_left $ring_top $ring_right $ring_top $over
 strap_line $ring_left $ring_bottom $ring_right $ring_bottom $under
 strap_line $ring_left $ring_bottom $ring_left $ring_top
 strap_line $ring_right $ring_bottom $ring_right $ring_top
-for {set column 0} {$column < [llength $segments] - 1} {incr column} {
-    via1 [expr {[column_x $column] + 5.97}] $ring_bottom
-}
 
-# Link between the rings, tied to the trunk
+# Link between the rings, tied to the trunk beside the rail
 rect metal1 0.3 [expr {$band_top - 1.0}] 0.72 [expr {$array_y + 0.3}]
 mcon $band_left [expr {$band_top - 0.8}]
 mcon $ring_left [expr {$array_y - 0.2}]
@@ -664,16 +666,46 @@ foreach y [list [expr {$pin_low + 0.5}] [expr {$pin_low + 2.5}] [expr {$pin_low 
 }
 
 # ============================================================================
+# VSS rail
+# ============================================================================
+
+# The core returns 20 uA through the trunk into the rail. Tapped at either
+# end, the rail adds at most 31 um of met3 2.5 um wide (0.047 Ohm/sq, 12 sq,
+# 0.58 Ohm), 12 uV common to MN1 and the foot of RS, 0.015% of the 80 mV
+# VDS of MN2.
+rect metal3 $edge_left $edge_bottom $rail_right $edge_top
+rect via2 0.4 [expr {$pin_low + 0.1}] 2.2 [expr {$trunk_high - 0.1}]
+
+# ============================================================================
 # Pins and probe labels
 # ============================================================================
 
-pin VSS 1 metal2 0.3 $pin_low 2.3 [expr {$pin_low + 1.0}]
-pin NG  2 metal2 [expr {$ng_x - 0.2}] [expr {$gate_mid - 0.2}] [expr {$ng_x + 0.2}] [expr {$gate_mid + 0.2}]
-pin NC  3 metal2 [expr {$nc_x - 0.2}] [expr {$gate_mid - 0.2}] [expr {$nc_x + 0.2}] [expr {$gate_mid + 0.2}]
-pin PC  4 metal2 [expr {$mnc_x + 6.0}] [expr {$pc_strap - 0.25}] [expr {$mnc_x + 7.0}] [expr {$pc_strap + 0.25}]
+# NG, NC and PC rise in metal3 to the top edge. NC and PC carry the branch
+# currents, so they take two by two cuts.
+set ng_riser 33.0
+set pc_riser 45.0
+via2 $ng_riser $gate_mid
+wire metal3 $ng_riser $gate_mid $ng_riser [expr {$edge_top - 0.25}] 0.5
+via2 $nc_x $gate_mid 2
+wire metal3 $nc_x $gate_mid $nc_x [expr {$edge_top - 0.4}] 0.8
+via2 $pc_riser $pc_strap 2
+wire metal3 $pc_riser $pc_strap $pc_riser [expr {$edge_top - 0.4}] 0.8
+
+# Each trim gate strap ends on a via to its pin at the foot
+foreach index {0 1 2 3 4} {
+    set x [expr {$switch_x + $index*$switch_pitch - 0.45}]
+    rect via1   [expr {$x - 0.13}] 0.22 [expr {$x + 0.13}] 0.48
+    rect metal1 [expr {$x - 0.215}] 0.165 [expr {$x + 0.215}] 0.535
+    rect metal2 [expr {$x - 0.215}] $edge_bottom [expr {$x + 0.215}] 0.6
+}
+
+pin VSS 1 metal3 $edge_left $edge_bottom $rail_right $edge_top
+pin NG  2 metal3 [expr {$ng_riser - 0.25}] [expr {$edge_top - 1.0}] [expr {$ng_riser + 0.25}] $edge_top
+pin NC  3 metal3 [expr {$nc_x - 0.4}] [expr {$edge_top - 1.0}] [expr {$nc_x + 0.4}] $edge_top
+pin PC  4 metal3 [expr {$pc_riser - 0.4}] [expr {$edge_top - 1.0}] [expr {$pc_riser + 0.4}] $edge_top
 foreach name {TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} index {9 8 7 6 5} column {0 1 2 3 4} {
-    set x [expr {$switch_x + $column*$switch_pitch}]
-    pin $name $index metal1 [expr {$x - 0.60}] $block_low [expr {$x - 0.30}] [expr {$block_low + 0.5}]
+    set x [expr {$switch_x + $column*$switch_pitch - 0.45}]
+    pin $name $index metal2 [expr {$x - 0.215}] $edge_bottom [expr {$x + 0.215}] 0.6
 }
 pin X 0 metal2 [expr {[mn_left 2] + 1.0}] [expr {$x_strap - 0.25}] [expr {[mn_left 2] + 2.0}] [expr {$x_strap + 0.25}]
 pin S 0 metal2 [expr {[mn_left 2] + 1.0}] [expr {$s_strap - 0.25}] [expr {[mn_left 2] + 2.0}] [expr {$s_strap + 0.25}]
