@@ -452,8 +452,8 @@ the VSS pin, which moved onto it in metal2, and right to a metal3 riser from
 the low strap of S0. MN1 joins the trunk by a metal3 riser from its source
 strip. The tap rings of the array and of the device band are strapped in
 metal1 with mcon strips, broken where a stub or a gate strap crosses them,
-and the bottom side of the array ring is tied to the trunk between the
-column stubs. The switch walls stay in local interconnect, because the trim
+and the bottom side of the array ring was tied to the trunk between the
+column stubs until note 2.17 reduced the ties to one. The switch walls stay in local interconnect, because the trim
 gate straps run beside them.
 
 Each return path was calculated by hand from the drawn sizes and the sheet
@@ -648,6 +648,40 @@ Magic) between the chain and MPS. The n-well bridge between the two wells
 began 0.055 um above the bottom of the chain's well, so a sliver of that
 well lay 0.34 um from the well of MPS. The bridge now starts at the bottom
 edge of the chain's well.
+
+2.17 Ring ties carried return current through li
+------------------------------------------------
+
+The tap rings of the core were tied to the VSS returns at several points:
+the metal1 link to the trunk, a via1 from the array ring's bottom side at
+every column, the low strap of S0 at the band ring's right side and the MN
+dummies' vias on the source strap of MN1. The ring straps are broken where
+stubs and gate straps cross them, so part of the return current of S0 and
+MN1 ran in parallel through the rings' li at those breaks, which
+capacitance-only extraction cannot see. In shim_cascode the well ring was
+tied to both VDD buses at both ends and ran beside the new VDD feed. Each
+ring now has a single tie (the core's rings through the metal1 link, the
+cascode's well ring at the left end of its lower source bus), so no current
+flows in it. The argument is the connection topology, because Magic's
+wire-resistance netlist does not name layers. trim_step moved from 1.83% to
+3.88% to 1.81% to 3.91% and the core at code 16 and tt from 9.772 uA to
+9.774 uA (`signoff run signoff/shim_core.toml`, wire resistance).
+
+2.18 Edge pins and rails
+------------------------
+
+The pins of the drawn blocks sat inside them on inner layers, and the VDD
+of shim_cascode came through its 0.5 um metal1 well ring, which a drawn bank
+drawing 40 uA through it would have pulled about 0.2% against MPA (the
+review of the first release, finding E3). Each block now has its pins on
+metal2 or metal3 at its outline and metal3 rails along its edges. The
+cascode's VDD rail lies over the upper row of mirror sources and feeds the
+lower row through a 3 um riser at each end, so it carries the mirror's
+20 uA alone. With shim_cascode extracted with wire resistance (a copy of its
+configuration, tt, 10 uA in each branch) every source of MPA and MPB sat
+7.2 uV to 23.2 uV below the VDD pin, at most 0.011% of the 0.205 V mirror
+VDS (sf_cold). In the core, NG, NC and PC rise in metal3 over the RS array
+to the top edge, where the only metal3 lies in columns 7 and 8.
 
 3 Benches
 =========
