@@ -76,7 +76,7 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/xschemrc
 # ============================================================================
 
 LAYOUT_DIR := build/layout
-DRAWN      := shim_startup shim_core shim_cascode
+DRAWN      := shim_startup shim_core shim_cascode shim_rcbank
 LAYOUTS    := $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -220,10 +220,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 -400 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 960 -400 0 0 {name=l36 sig_type=std_logic lab=EN}
-C {devices/capa.sym} 940 -40 0 0 {name=CWG1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 940 10 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -100 0 0 {name=MPC1
 W=5
 L=5
@@ -269,10 +265,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 1640 -270 0 0 {name=CWX1
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1640 -220 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 1540 -120 0 0 {name=p9 lab=IRC1 sim_pinnumber=9}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MPF2B
 W=18
@@ -472,10 +464,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2960 -400 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2860 -400 0 0 {name=l71 sig_type=std_logic lab=EN}
-C {devices/capa.sym} 2840 -40 0 0 {name=CWG2
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2840 10 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3080 -100 0 0 {name=MPC2
 W=5
 L=5
@@ -521,10 +509,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 3540 -270 0 0 {name=CWX2
-m=1
-value=20f}
-C {devices/lab_pin.sym} 3540 -220 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 3440 -120 0 0 {name=p10 lab=IRC2 sim_pinnumber=10}
 N -400 -180 -320 -180 {lab=EN}
 N -400 -100 -320 -100 {lab=PG}
@@ -602,8 +586,6 @@ N 1020 -500 1020 -430 {lab=VDD}
 N 1020 -400 1060 -400 {lab=VDD}
 N 980 -400 960 -400 {lab=EN}
 N 1020 -370 1020 -100 {lab=G1}
-N 940 -100 940 -70 {lab=G1}
-N 940 -10 940 10 {lab=VSS}
 N 1200 -130 1240 -130 {lab=VDD}
 N 1240 -130 1240 -100 {lab=VDD}
 N 1240 -100 1240 -70 {lab=VDD}
@@ -620,8 +602,6 @@ N 1500 -300 1500 -230 {lab=X1}
 N 1500 -200 1560 -200 {lab=X1}
 N 1560 -200 1560 -300 {lab=X1}
 N 1560 -300 1500 -300 {lab=X1}
-N 1560 -300 1640 -300 {lab=X1}
-N 1640 -240 1640 -220 {lab=VSS}
 N 1500 -170 1500 -120 {lab=IRC1}
 N 1500 -120 1540 -120 {lab=IRC1}
 N 2220 -500 2220 -430 {lab=VDD}
@@ -678,8 +658,6 @@ N 2920 -500 2920 -430 {lab=VDD}
 N 2920 -400 2960 -400 {lab=VDD}
 N 2880 -400 2860 -400 {lab=EN}
 N 2920 -370 2920 -100 {lab=G2}
-N 2840 -100 2840 -70 {lab=G2}
-N 2840 -10 2840 10 {lab=VSS}
 N 3100 -130 3140 -130 {lab=VDD}
 N 3140 -130 3140 -100 {lab=VDD}
 N 3140 -100 3140 -70 {lab=VDD}
@@ -696,8 +674,6 @@ N 3400 -300 3400 -230 {lab=X2}
 N 3400 -200 3460 -200 {lab=X2}
 N 3460 -200 3460 -300 {lab=X2}
 N 3460 -300 3400 -300 {lab=X2}
-N 3460 -300 3540 -300 {lab=X2}
-N 3540 -240 3540 -220 {lab=VSS}
 N 3400 -170 3400 -120 {lab=IRC2}
 N 3400 -120 3440 -120 {lab=IRC2}
 T {Error amplifier 1} 200 -620 0 0 0.35 0.35 {}
@@ -707,8 +683,6 @@ each so that mismatch is drawn per finger} 1680 -440 0 0 0.2 0.2 {}
 T {MPCR1  20 fingers of 12/0.5, twice MPCA,
 own well on X1; the lower VSG lifts G1
 at sf_cold} 1680 -210 0 0 0.2 0.2 {}
-T {CWX1  estimated wire load} 1730 -290 0 0 0.2 0.2 {}
-T {CWG1  estimated wire load} 980 -20 0 0 0.2 0.2 {}
 T {MPC1  5/5 on G1, about 0.16 pF. X1 follows G1,
 so MPCR's gate capacitance is bootstrapped and
 the loop peaks near 10 MHz without MPC1} 1140 -20 0 0 0.2 0.2 {}
