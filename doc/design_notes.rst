@@ -919,6 +919,59 @@ ff_hot and 105 C, so the PG sense rightly stops the kick. The bench now
 holds PG 0.7 V below VDD, where no mirror device conducts at any corner. The
 limit of kick_current (at least 20 uA) is unchanged.
 
+3.17 Trim procedure took a spike at the top code
+------------------------------------------------
+
+A sweep that rose by 1.3% a code from 4 uA and jumped to 18 uA at code 31
+was accepted, because it was monotonic, inside the running window and
+bracketed 10 uA between codes 29 and 31. The procedure returned code 30,
+41% below the target. Each code step must now lie within 0.5% to 10%, where
+the drawn array steps by 1.8% to 5.4% on an extracted layout, and the chosen
+code must lie within half the larger step to its neighbours of the target.
+The second check cannot fail on a sweep that passed the first, so it guards
+the choice. New tcltest cases run a spike of 77% at code 31, code 0 at
+1.5 uA under a 3% sweep and one step of 0.1%, and hand the guard a code one
+below the nearest. The tie case with 0.5 uA steps from 2.5 uA now steps from
+7.5 uA by 0.25 uA, because its first steps of 20% are refused. 176 tests
+pass (`tclsh tests/all.tcl`), and the trim bench at ss_cold still picks
+code 21 (`signoff sim`).
+
+3.18 Mismatch figure blind between the groups
+---------------------------------------------
+
+The mismatch bench took the larger of the spreads within the four plain
+outputs, within the two regulated outputs and within the sinks, so a copy
+of the wrong size in one bank could not show. The figure now takes the
+spread over all six sourcing outputs, and the sinks stay a group of their
+own. Over 40 samples at tt the figure is 1.201% at 3 sigma (`signoff sim`
+of mismatch, blocks 1 to 3 extracted, before the regulated bank was drawn).
+
+3.19 Layout picture from Magic's null display
+---------------------------------------------
+
+The layout pictures were drawn by KLayout's Python module, where the
+project's scripts are Tcl. Magic's `plot pnm` under its null display wrote a
+picture with the contacts alone, because that display loads no fill
+patterns. The picture script now runs Magic on its X display inside a
+virtual frame buffer (xvfb-run), flattens the block, plots it at 800 pixels
+and writes the PNG with Tcl's zlib. The centroid script reads each unit's
+box from Magic's instance list and prints the same table as the Python
+script did on the same GDS.
+
+3.20 Brown-out sweep as 75 runs
+-------------------------------
+
+The brown-out row ran each of 15 dip depths at each corner as a run of its
+own, 75 ngspice runs of about 18 s, each repeating the 40 us start-up. The
+bench now takes the supply through all 15 dips in one transient, each
+followed by 40 us of recovery as before, and judges each dip between its
+own start and the next. At ss_cold the per-dip recoveries are those of the
+separate runs within 0.013 us (6.39 us at 1.05 V, the worst), and the run
+takes 120 s (`signoff sim` of brownout). rc_loop runs its 0.2 pF and 10 pF
+loads in one process by altering the load capacitors between two AC
+analyses, and the sink knee sweep steps by 20 mV instead of 10 mV, which
+moved the knee at tt by less than 1 mV.
+
 4 Runs
 ======
 
