@@ -56,7 +56,8 @@ N -160 -280 -60 -280 {lab=EN}
 N -60 -340 -60 -220 {lab=EN}
 N -60 -340 -20 -340 {lab=EN}
 N -60 -220 -20 -220 {lab=EN}
-T {small, off-state logic only} -150 -150 0 0 0.2 0.2 {}
+T {MPI 1/0.5, MNI 0.5/0.5: EN
+edges only, minimum logic} -150 -150 0 0 0.2 0.2 {}
 N 20 -280 580 -280 {lab=ENB}
 C {devices/lab_wire.sym} 180 -280 0 0 {name=l1 sig_type=std_logic lab=ENB}
 N 240 -280 240 370 {lab=ENB}
@@ -82,7 +83,8 @@ N 320 340 320 310 {lab=NG}
 N 320 310 460 310 {lab=NG}
 N 460 310 460 250 {lab=NG}
 N 460 250 400 250 {lab=NG}
-T {NG to VSS when off} 440 375 0 0 0.2 0.2 {}
+T {MNE1 1/0.5 holds NG at VSS
+when off} 440 375 0 0 0.2 0.2 {}
 T {Kick path} 560 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -280 0 0 {name=MPE2
 W=1
@@ -205,10 +207,11 @@ T {cuts the MPU supply when off} 740 -300 0 0 0.2 0.2 {}
 T {0.42/20, four in series with their gates
 on VSS, so a half-charged NG cannot
 starve the pull-up. The chain, MND and
-MNR idle at 0.34 uA at ff_hot and 105 C
-(R2, C4, E8)} 740 -150 0 0 0.2 0.2 {}
-T {MND 1/4 takes the pull-up current,
-MNR 0.5/4 sinks half of it from S} 440 440 0 0 0.2 0.2 {}
+MNR idle at 0.34 uA at ff_hot and 105 C} 740 -150 0 0 0.2 0.2 {}
+T {MPE2 1/0.5 passes under 1 uA} 740 -270 0 0 0.2 0.2 {}
+T {MND 1/4 takes the chain current and MNR 0.5/4
+sinks half of it from S, so the kick lets go
+near ten times the chain current in the mirror} 440 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 310 0 0 {name=MNR
 W=0.5
 L=4
@@ -229,7 +232,7 @@ N 840 310 840 420 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 780 160 0 0 {name=MPS
 W=18
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,15 +251,16 @@ N 740 160 760 160 {lab=PG}
 C {devices/lab_pin.sym} 740 160 0 0 {name=l11 sig_type=std_logic lab=PG}
 N 800 190 800 280 {lab=S}
 C {devices/lab_wire.sym} 800 215 0 0 {name=l12 sig_type=std_logic lab=S}
-T {MPS, one 18/6 finger of MPA, carries
-a twentieth of the mirror current, so S
-rises once the core passes about 2 uA} 860 10 0 0 0.2 0.2 {}
+T {MPS 18/6 is one MPA finger, drawn as two
+9 um fingers with S between them, so S sees
+a twentieth of the mirror current on half
+the drain junction} 860 10 0 0 0.2 0.2 {}
 N 800 235 880 235 {lab=S}
 N 880 180 880 290 {lab=S}
 N 880 180 900 180 {lab=S}
 N 880 290 900 290 {lab=S}
 C {sky130_fd_pr/pfet_01v8.sym} 920 180 0 0 {name=MPKI
-W=0.5
+W=0.42
 L=0.5
 nf=1
 mult=1
@@ -270,8 +274,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 920 290 0 0 {name=MNKI
-W=0.5
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -292,8 +296,9 @@ N 940 210 940 260 {lab=K}
 N 940 320 940 420 {lab=VSS}
 N 940 290 960 290 {lab=VSS}
 N 960 290 960 420 {lab=VSS}
-T {inverter from U drives K, so the kick
-stops within tens of ns of the trip} 860 460 0 0 0.2 0.2 {}
+T {MNKI 1/0.15 outweighs MPKI 0.42/0.5, so K
+falls while S is still low, and the short
+gate keeps S light} 860 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 330 0 0 {name=MNE2
 W=1
 L=0.5
@@ -314,7 +319,8 @@ N 1060 330 1130 330 {lab=VSS}
 N 1130 330 1130 420 {lab=VSS}
 N 980 330 1020 330 {lab=ENB}
 C {devices/lab_pin.sym} 980 330 0 0 {name=l8 sig_type=std_logic lab=ENB}
-T {K to VSS when off} 940 380 0 0 0.2 0.2 {}
+T {MNE2 1/0.5: K to VSS
+when off} 1070 380 0 0 0.2 0.2 {}
 T {Kick device} 1140 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPE1
 W=2
@@ -332,7 +338,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MNK
 W=0.42
-L=1
+L=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,7 +360,10 @@ N 1220 80 1400 80 {lab=PG}
 N 1220 280 1220 420 {lab=VSS}
 N 1220 250 1290 250 {lab=VSS}
 N 1290 250 1290 420 {lab=VSS}
-T {PG to VDD when off} 1240 -40 0 0 0.2 0.2 {}
-T {sinks 20 uA or more from PG
-and slews it at about 0.5 V/us,
-slow enough for the trip (E8)} 1310 230 0 0 0.2 0.2 {}
+T {MPE1 2/0.5 lifts PG
+to VDD when off} 1240 -40 0 0 0.2 0.2 {}
+T {MNK 0.42/1.25 sinks 35 uA or more from
+PG at VDD - 0.7 V (ss_cold). A shorter
+gate slews PG so fast at ff_hot and -40 C
+that PC lags and the output cascodes
+overshoot} 1310 230 0 0 0.2 0.2 {}
