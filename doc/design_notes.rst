@@ -291,8 +291,8 @@ With it the benches measure all six outputs (note 3.14), and the extracted
 sign-off run gives a worst peak of 1.85 after the ramp and 1.91 after EN
 over all six outputs (`signoff run signoff/shim_bias.toml` at commit
 8b453d8, startup_peak and restart_peak, blocks 1 to 3 extracted).
-Those rows give the total peak only, and the share of the amplifier's own
-slewing, once PG no longer undershoots, has not been measured.
+Those rows give the total peak only. Note 1.16 later put the regulated
+bank's own share at about 1.27 after the ramp.
 
 1.14 Sink mirror in triode with a short RB
 ------------------------------------------
@@ -334,6 +334,79 @@ from the function and compliance benches (`signoff sim --samples 0`) on
 patched copies of the working tree between commits 7ab30e0 and 4c6aa0f,
 blocks 1 to 3 extracted, and the drain voltages from operating points of
 the same decks.
+
+1.16 Start-up peak close to its limit under mismatch
+----------------------------------------------------
+
+With blocks 1 to 3 extracted the outputs peaked at 1.79 after the supply
+ramp and 1.89 after EN (ff_hot, code 10, -40 C), and in 40 mismatch samples
+of another seed at 1.968 and 2.019, against the limit of 2. The schematic
+start-up block gave 1.30 and 1.42 in the same decks, and 10 fF added to the
+schematic's S raised the restart peak to 1.78. The drawn S track, 34 um of
+metal2 beside PG, D and the rails (about 12 fF), delayed the trip, so PG
+passed its final value by about 18 mV before K fell. A second cause remains
+without it. While the kick slews PG at 1 V/us to 3 V/us, PC follows PG
+through RC about 100 ns late and is pushed up to 0.2 V above its final
+value by the cascodes' sources, so the output cascodes stay shut, the
+copies' drains rise towards VDD and their charge reaches the outputs when
+PC falls. With a very weak kick (MNK 0.42/16) the plain outputs peaked at
+1.004, but IRC1 and IRC2 still at 1.27 after the ramp, which is the
+regulated bank's own share.
+
+The attempts below ran copies of the decks that `signoff sim` wrote, with
+the start-up block replaced by a candidate subcircuit and estimated
+capacitance on S and K. Figures are the peaks after the ramp and after EN
+at ff_hot, code 10, -40 C, and t90 and settling at ss_cold, code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Inverter 0.42/0.15 and MNR 0.5/8 (trip at half the current), 4 fF
+       on S, then MNK 0.42/1.5 as well
+     - 1.33 and 1.47 with t90 6.6 us; with the weaker MNK 1.25 and 1.24,
+       but t90 7.6 us and settling 9.07 us, too close to 10 us
+   * - 2
+     - A small pfet cascode between MPS and S, gate on PG or on D
+     - 1.18 to 1.74 and 1.78 to 1.95. The drain of MPS floats while the
+       kick runs, PG's fall drives it to -1.1 V through the gate-drain
+       capacitance, and it must recharge before S moves
+   * - 3
+     - A pfet from U into NG while the kick runs, beside MNK, then the NG
+       kick alone with MNK 0.42/20
+     - 1.37 to 1.73 and 1.48 to 2.02; alone 1.26 and 1.21, but restart in
+       7.1 us to 8.2 us and no start at ss_cold
+   * - 4
+     - Two kicks, MNK released by one 9/6 half of MPS and a weak MNW
+       (0.42/4 to 0.42/16) released later by the other half
+     - 1.68 to 1.91 and 1.81 to 2.05
+   * - 5
+     - A current-mode sense, a pfet diode from U holding S and a mirror of
+       ten units onto K against a sink from D, with MPS 9/6
+     - 1.15 to 1.32 and 1.05 to 1.32, t90 7.0 us to 8.3 us. K rises only
+       while the mirror exceeds the sink by about 2.5, and two 0.42/0.5
+       pfets in weak inversion (about 50% in current at one sigma) leave
+       about 1.8 sigma before a part that never kicks
+   * - 6, kept
+     - MPS as two 9 um fingers sharing S, MNKI 1/0.15 and MPKI 0.42/0.5,
+       MNK 0.42/1.25 and a 9 um S track
+     - 1.28 and 1.27 with 6 fF on S, t90 6.9 us and settling 8.06 us
+
+Attempt 6 keeps the comparison of MPS against MNR, so mismatch only moves
+the trip. The split MPS halves the drain junction on S, the inverter trips
+at a lower S and loads it less, and the weaker MNK slews PG slowly enough
+for PC to follow. Drawn and extracted it gives 1.313 after the ramp and
+1.333 after EN at worst (ff_hot, code 10, -40 C), and 1.376 and 1.397 at
+worst in 40 samples at ff_hot and 1.315 and 1.279 at fs_hot (`signoff sim`
+of startup and enable, blocks 1 to 3 and the regulated bank extracted). The
+cost is at ss_cold, where the chain carries 0.082 uA and the trip comes
+at about a tenth of the final current: start-up rose from 6.05 us to
+7.19 us and settling from 7.04 us to 8.30 us. The kick current of the block
+fell from 45.0 uA to 35.0 uA (ss_cold) and its idle current is unchanged at
+0.339 uA.
 
 2 Layout
 ========
@@ -682,6 +755,27 @@ configuration, tt, 10 uA in each branch) every source of MPA and MPB sat
 7.2 uV to 23.2 uV below the VDD pin, at most 0.011% of the 0.205 V mirror
 VDS (sf_cold). In the core, NG, NC and PC rise in metal3 over the RS array
 to the top edge, where the only metal3 lies in columns 7 and 8.
+
+2.19 Regulated bank pins inside its outline
+-------------------------------------------
+
+The first GDS of shim_rcbank had its bounding box 0.13 um beyond every metal
+edge, because the psd implant of the substrate ring reaches past its metal,
+so the pins sat inside the block. The rails, the PG pin, the tracks to the
+right edge and the IRC metal3 are now drawn out to that outline.
+
+2.20 Rail drop of the regulated bank underestimated
+---------------------------------------------------
+
+The first estimate in the layout script (14 uV at 33 uA) left out the
+amplifiers' current, which flows past the whole mirror, and the length of
+the straps to the lower row. Extracted with wire resistance, the copies'
+sources sat up to 21 uV below the VDD pin at tt, and the estimate now gives
+19 uV at ff_hot, under 0.01% of a copy's VDS of 0.2 V or more. The copy
+error of the block alone rose from 0.013% on the schematic to 0.033% at tt
+and 0.041% at ss_cold, mostly from this drop and the 15.3 Ohm between each
+finger's source and its strap, which MPA in shim_cascode has too
+(`signoff run signoff/shim_rcbank.toml`).
 
 3 Benches
 =========
