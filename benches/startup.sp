@@ -66,7 +66,7 @@ meas tran supply avg i(vmsup) from=38u to=40u
 meas tran ground avg i(vmsun) from=38u to=40u
 let startup_current = max(abs(supply), abs(ground))*1e6
 
-* MNS must hold the kick gate low once the core runs, or MNK keeps pulling
+* The kick gate must sit low once the core runs, or MNK keeps pulling
 * on PG.
 let kick = -1
 meas tran kick avg v(xdut.xstartup.k) from=38u to=40u

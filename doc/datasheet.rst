@@ -51,11 +51,10 @@ The reference is built from six leaf blocks, wired as shown below.
                          │                          │   ISNK1..4 ◄─ loads
     VSS ──┴──────────────┴──────────────────────────┴──────────────────────────
 
-shim_startup, shim_core and shim_cascode are drawn in Magic. shim_outbank
-stays a schematic with estimated wire loads until the product places the
-outputs beside their loads. shim_rcbank and shim_sinkbank are not drawn
-yet, and they are simulated from their schematics with estimated wire
-loads.
+shim_startup, shim_core, shim_cascode and shim_rcbank are drawn in Magic.
+shim_outbank stays a schematic with estimated wire loads until the product
+places the outputs beside their loads. shim_sinkbank is not drawn yet, and
+it is simulated from its schematic with estimated wire loads.
 
 2 Pins
 ======
@@ -237,22 +236,24 @@ level between the rails was run.
 4 Electrical characteristics
 ============================
 
-The figures of section 4.1 come from one `signoff run
-signoff/shim_bias.toml` at commit 1ac4a8c, which ended in SIGNOFF PASS. Its
-spec check passed 44 of 44 items, and its four planted faults were caught.
-In that run shim_startup, shim_core and shim_cascode are simulated from
-their extracted layouts (capacitance only), while shim_outbank,
-shim_rcbank and shim_sinkbank are simulated from their schematics. That mix
-is called "extracted" below. Sign-off itself labels these figures "on the
-schematic", because some blocks are schematics. Worst is the worst value
-over the five corners and every listed point, and Where names it. Run names
-the configuration and the commit of the run. A row on the output current
-measures all ten outputs unless its name or Where says otherwise.
+The figures of sections 4.1 to 4.3 come from one `signoff run
+signoff/shim_bias.toml` at commit 963a98d, which ended in SIGNOFF PASS. Its
+spec check passed 46 of 46 items, and its four planted faults were caught.
+In that run shim_startup, shim_core, shim_cascode and shim_rcbank are
+simulated from their extracted layouts (capacitance only), while
+shim_outbank and shim_sinkbank are simulated from their schematics. That
+mix is called "extracted" below. Sign-off itself labels these figures "on
+the schematic", because some blocks are schematics. Worst is the worst value
+over the five corners and every listed point of the row, and Where names
+it. Run names the configuration and the commit of the run. A row on the
+output current measures all ten outputs unless its name or Where says
+otherwise.
 
-Sections 4.2 to 4.6 still give the figures of the `signoff run` at commit
-8b453d8, made before the sink bank was built, with six outputs measured.
-The same rows with the sinks measured are listed in the README, section 2,
-and the sinks' own figures in section 8 below.
+Sections 4.4 to 4.6 still give the figures of the `signoff run` at commit
+8b453d8, made before the sink bank was built and the regulated bank drawn,
+with six outputs measured. The same rows from the run at 963a98d are
+listed in the README, section 2, and the sinks' own figures in section 8
+below.
 
 4.1 Specification rows
 ----------------------
@@ -271,76 +272,76 @@ The rows of the specification are listed below, each with its limit.
      - Run
    * - typical_output
      - 9.7 uA to 10.3 uA
-     - 10.040 uA
+     - 10.04 uA
      - tt, default code, a sink
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - trimmed_accuracy
      - 4%
      - 1.701%
-     - ss_cold, code 21, 27 C, 1.98 V
+     - ss_cold, 27 C, 1.98 V
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - output_compliance
      - 1.5%
-     - 0.205%
-     - fs_hot, code 10, -40 C
-     - extracted
-     - shim_bias, 1ac4a8c
-   * - line_regulation
-     - 2%
-     - 0.274%
-     - fs_hot, code 10, -40 C
-     - extracted
-     - shim_bias, 1ac4a8c
-   * - startup_time
-     - 10 us
-     - 6.055 us
+     - 0.1029%
      - ss_cold
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
+   * - line_regulation
+     - 2%
+     - 0.2384%
+     - ss_cold
+     - extracted
+     - shim_bias, 963a98d
+   * - startup_time
+     - 10 us
+     - 7.187 us
+     - ss_cold
+     - extracted
+     - shim_bias, 963a98d
    * - startup_time_mismatch
      - 10 us
-     - 5.420 us
-     - tt, 1.62 V, -40 C, sample 10 of 40
+     - 6.345 us
+     - tt, 1.62 V, -40 C, sample 4 of 40
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - startup_current
      - 0.5 uA
-     - 0.339 uA
+     - 0.3387 uA
      - ff_hot, 105 C
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - output_mismatch
      - 1.5% at 3 sigma
-     - 1.168%
-     - tt, 40 samples
+     - 1.209%
+     - tt, 3 sigma of 40 samples
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - supply_power
      - 230 uW
      - 152.7 uW
      - tt, every output loaded
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - model_agreement
      - 2%
-     - 0.540%
+     - 0.5404%
      - fs_hot
-     - model against extracted
-     - shim_bias, 1ac4a8c
+     - extracted
+     - shim_bias, 963a98d
    * - enable_restart
      - 10 us
-     - 5.188 us
+     - 6.319 us
      - ss_cold
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
    * - shutdown_output
      - 0.1 uA
-     - 0.00060 uA
-     - ff_hot
+     - 0.002252 uA
+     - fs_hot
      - extracted
-     - shim_bias, 1ac4a8c
+     - shim_bias, 963a98d
 
 output_mismatch takes the largest of the spreads among IOUT1 to IOUT4,
 between IRC1 and IRC2 and among ISNK1 to ISNK4. supply_power is taken at
@@ -367,58 +368,70 @@ regulated outputs.
      - Run
    * - kick_released
      - 50 mV
-     - 3.1e-5 mV
+     - 6e-06 mV
      - fs_hot, 105 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - brownout_recovery
      - 10 us
-     - 6.73 us
+     - 6.75 us
      - sf_cold, dip to 1.07 V
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - startup_peak
      - 2 times final
-     - 1.563
+     - 1.259
      - ff_hot, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - restart_peak
      - 2 times final
-     - 1.618
+     - 1.225
      - ff_hot, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
+   * - startup_peak_mismatch
+     - 2
+     - 1.376
+     - ff_hot, code 10, -40 C, sample 25 of 40
+     - extracted
+     - shim_bias, 963a98d
+   * - restart_peak_mismatch
+     - 2
+     - 1.397
+     - ff_hot, code 10, -40 C, sample 26 of 40
+     - extracted
+     - shim_bias, 963a98d
    * - startup_settling
      - 10 us
-     - 7.037 us
+     - 8.302 us
      - ss_cold, 105 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - loop_peaking
      - 1 dB
      - 0 dB
-     - every corner, -40 C and 105 C
+     - tt, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - rc_compliance
      - 0.01%
-     - 1.64e-5 %
+     - 1.6e-05%
      - ss_cold, -40 C
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - extracted
+     - shim_bias, 963a98d
    * - rc_loop_peaking
      - 1 dB
      - 0 dB
-     - every corner, -40 C and 105 C, 0.2 pF and 10 pF
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - tt, -40 C
+     - extracted
+     - shim_bias, 963a98d
    * - rc_release
      - 10 us
-     - 2.785 us
-     - ss_cold, -40 C
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - 2.868 us
+     - sf_cold, -40 C
+     - extracted
+     - shim_bias, 963a98d
 
 4.3 Rows at the trimmed codes
 -----------------------------
@@ -442,136 +455,136 @@ ff_hot and fs_hot.
      - Run
    * - line_regulation_trimmed_high_res
      - 2%
-     - 0.155%
+     - 0.2217%
      - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - line_regulation_trimmed_low_res
      - 2%
-     - 0.155%
+     - 0.276%
      - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - output_compliance_trimmed_high_res
      - 1.5%
-     - 0.037%
-     - sf_cold, code 21, -40 C
-     - extracted
-     - shim_bias, 8b453d8
-   * - output_compliance_trimmed_low_res
-     - 1.5%
-     - 0.049%
-     - ff_hot, code 10, -40 C
-     - extracted
-     - shim_bias, 8b453d8
-   * - startup_time_trimmed_high_res
-     - 10 us
-     - 4.336 us
-     - ss_cold, code 21
-     - extracted
-     - shim_bias, 8b453d8
-   * - startup_time_trimmed_low_res
-     - 10 us
-     - 1.445 us
-     - fs_hot, code 10
-     - extracted
-     - shim_bias, 8b453d8
-   * - startup_current_trimmed_high_res
-     - 0.5 uA
-     - 0.133 uA
+     - 0.1033%
      - sf_cold, code 21, 105 C
      - extracted
-     - shim_bias, 8b453d8
-   * - startup_current_trimmed_low_res
-     - 0.5 uA
-     - 0.339 uA
-     - ff_hot, code 10, 105 C
+     - shim_bias, 963a98d
+   * - output_compliance_trimmed_low_res
+     - 1.5%
+     - 0.2049%
+     - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 8b453d8
-   * - enable_restart_trimmed_high_res
+     - shim_bias, 963a98d
+   * - startup_time_trimmed_high_res
      - 10 us
-     - 2.999 us
+     - 6.787 us
      - ss_cold, code 21
      - extracted
-     - shim_bias, 8b453d8
-   * - enable_restart_trimmed_low_res
+     - shim_bias, 963a98d
+   * - startup_time_trimmed_low_res
      - 10 us
-     - 1.874 us
+     - 3.715 us
      - fs_hot, code 10
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
+   * - startup_current_trimmed_high_res
+     - 0.5 uA
+     - 0.1329 uA
+     - sf_cold, code 21, 105 C
+     - extracted
+     - shim_bias, 963a98d
+   * - startup_current_trimmed_low_res
+     - 0.5 uA
+     - 0.3387 uA
+     - ff_hot, code 10, 105 C
+     - extracted
+     - shim_bias, 963a98d
+   * - enable_restart_trimmed_high_res
+     - 10 us
+     - 5.939 us
+     - ss_cold, code 21
+     - extracted
+     - shim_bias, 963a98d
+   * - enable_restart_trimmed_low_res
+     - 10 us
+     - 4.326 us
+     - fs_hot, code 10
+     - extracted
+     - shim_bias, 963a98d
    * - startup_peak_trimmed_high_res
      - 2 times final
-     - 1.293
-     - sf_cold, code 21, -40 C
+     - 1.222
+     - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - startup_peak_trimmed_low_res
      - 2 times final
-     - 1.851
+     - 1.313
      - ff_hot, code 10, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - restart_peak_trimmed_high_res
      - 2 times final
-     - 1.234
-     - sf_cold, code 21, -40 C
+     - 1.088
+     - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - restart_peak_trimmed_low_res
      - 2 times final
-     - 1.886
+     - 1.333
      - ff_hot, code 10, -40 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - startup_settling_trimmed_high_res
      - 10 us
-     - 6.142 us
+     - 7.902 us
      - ss_cold, code 21, 105 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - startup_settling_trimmed_low_res
      - 10 us
-     - 4.039 us
-     - fs_hot, code 10, -40 C
+     - 4.995 us
+     - fs_hot, code 10, 105 C
      - extracted
-     - shim_bias, 8b453d8
+     - shim_bias, 963a98d
    * - rc_compliance_trimmed_high_res
      - 0.01%
-     - 1.41e-5 %
+     - 1.4e-05%
      - ss_cold, code 21, -40 C
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - extracted
+     - shim_bias, 963a98d
    * - rc_compliance_trimmed_low_res
      - 0.01%
-     - 1.45e-5 %
+     - 1.5e-05%
      - fs_hot, code 10, -40 C
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - extracted
+     - shim_bias, 963a98d
    * - rc_loop_peaking_trimmed_high_res
      - 1 dB
      - 0 dB
-     - ss_cold and sf_cold, code 21, -40 C and 105 C, 0.2 pF and 10 pF
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - ss_cold, code 21, -40 C
+     - extracted
+     - shim_bias, 963a98d
    * - rc_loop_peaking_trimmed_low_res
      - 1 dB
      - 0 dB
-     - ff_hot and fs_hot, code 10, -40 C and 105 C, 0.2 pF and 10 pF
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - ff_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 963a98d
    * - rc_release_trimmed_high_res
      - 10 us
-     - 2.514 us
+     - 2.583 us
      - sf_cold, code 21, -40 C
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - extracted
+     - shim_bias, 963a98d
    * - rc_release_trimmed_low_res
      - 10 us
-     - 2.469 us
-     - fs_hot, code 10, -40 C
-     - extracted, regulated bank schematic
-     - shim_bias, 8b453d8
+     - 2.507 us
+     - ff_hot, code 10, -40 C
+     - extracted
+     - shim_bias, 963a98d
 
 restart_peak_trimmed_low_res is the row closest to its limit, at 1.912
 against 2 (ff_hot, code 10, -40 C).
@@ -1045,7 +1058,9 @@ sweep (1.62 V, 1.71 V, 1.8 V, 1.89 V and 1.98 V) at codes 4, 7, 8, 10, 15,
 16, 21 and 27, none of them a fit point, at the corner's temperature, with
 all ten outputs on their loads. The worst difference at each corner is
 listed below, from `signoff run signoff/shim_bias.toml` at commit 1ac4a8c
-(model against extracted). In every corner the worst point is a sink.
+(model against extracted). The run at 963a98d, with shim_rcbank extracted
+as well, gave the same five figures. In every corner the worst point is a
+sink.
 
 .. list-table::
    :header-rows: 1
@@ -1145,9 +1160,14 @@ schematic runs made before commit 8b453d8).
 7.2 Performance
 ---------------
 
-The regulated outputs are listed below beside the plain outputs, all from
-the same `signoff run signoff/shim_bias.toml` at commit 8b453d8. Blocks 1 to
-3 are extracted there, and both banks are schematics.
+With shim_rcbank drawn and extracted, `signoff run signoff/shim_bias.toml`
+at commit 963a98d (blocks 1 to 3 and shim_rcbank extracted) gives
+rc_compliance of at most 1.65e-5 % (ss_cold, -40 C), 0 dB of loop peaking
+at every corner with 0.2 pF and with 10 pF, release within 2.87 us (sf_cold,
+-40 C) and an output resistance of 459 GOhm to 1,361 GOhm against 0.177
+GOhm to 0.215 GOhm for IOUT1. The fuller comparison below, with the plain
+outputs beside the regulated ones, comes from the `signoff run` at commit
+8b453d8, where blocks 1 to 3 are extracted and both banks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1200,8 +1220,8 @@ against 0.251 %/V over the six sourcing outputs in `signoff run` at commit
 1ac4a8c, so a sink follows the supply more than a source does at low
 frequency. The drift bench prints the regulated outputs beside
 the plain ones, and the noise bench reads IOUT1 only (section 4.6). The planted fault that swaps the inputs of the first
-amplifier is caught by rc_compliance in the same run (100% at ff_hot,
--40 C).
+amplifier, in schematic and layout alike, is caught by rc_compliance in
+the run at 963a98d.
 
 8 Sink outputs
 ==============
@@ -1297,14 +1317,33 @@ so typical_output does not see it, while output_compliance reads 5% to 6.5%
 A chain of four 0.42/20 pfets (MPU1 to MPU4, gates on VSS) carries a small
 pull-up current from node U into the diode MND (1/4). MNR (0.5/4) mirrors
 half of that current into the sense node S, against MPS, one 18/6 finger of
-the MPA geometry with its gate on PG. While the mirror is off, MNR holds S
-low, and the inverter MPKI and MNKI (0.5/0.5, supplied from U) drives the
-kick gate K high, so MNK (0.42/1) pulls PG down and starts the core. S rises
-once MPS carries more than half the pull-up current, which happens when the
-mirror carries about 1 uA to 2 uA whatever the absolute level of PG. K then
-falls within tens of nanoseconds and the kick stops before PG passes its
-operating point. The same path fires again after a supply dip that leaves
-the mirror off.
+the MPA geometry drawn as two 9 um fingers that share S, with its gate on
+PG. While the mirror is off, MNR holds S low, and the inverter of MPKI
+(0.42/0.5, supplied from U) and MNKI (1/0.15) drives the kick gate K high,
+so MNK (0.42/1.25) pulls PG down and starts the core. S rises once MPS
+carries more than half the pull-up current, which happens when the mirror
+carries a small fraction of its final current whatever the absolute level
+of PG. The inverter's strong pull-down trips at a low S, and S is a 9 um
+track, so K falls within tens of nanoseconds and the kick stops before PG
+passes its operating point. MNK is kept weak so that PG slews slowly enough
+for PC to follow it through RC, because a PC that lags holds the output
+cascodes shut and their charge reaches the outputs when it falls (design
+notes, section 1.16). The same path fires again after a supply dip that
+leaves the mirror off.
+
+This start-up departs from the one that the specification describes, a
+diode-connected pfet_01v8 with a long pull-up that drives a kick nfet,
+turned off by a core-sensing nfet. The long pull-up remains as the chain,
+but its gates are on VSS and the kick is released by a sense of PG. With a
+diode-connected pull-up the kick gate rose only to VDD - VSG, 0.47 V to
+0.54 V at ss_cold and sf_cold and 1.62 V, below the threshold of the kick
+device, so the reference did not start cold (first review, finding R1).
+With the core-sensing nfet on NG the kick stopped only after NG rose, with
+PG 165 mV below its operating point, and the outputs peaked at up to 16
+times their final value (fifth review, finding E8, and design notes,
+section 1.11). The evidence for the built block is the start-up, restart,
+peak, settling and brown-out rows of section 9.2, all met at every corner
+and in the 40-sample mismatch sets.
 
 While EN is low, MPE2 cuts U from VDD, MNE2 holds K low, MNE1 pulls NG to
 VSS and MPE1 pulls PG to VDD, so the core and every copy are off. In
@@ -1316,9 +1355,10 @@ start-up path runs as at power-up.
 
 The start-up figures below are the worst over every corner, -40 C and
 105 C and the trimmed codes, from `signoff run signoff/shim_bias.toml` at
-commit 1ac4a8c (extracted). Every figure covers all ten outputs, and the
-sinks, whose input branch charges the gates of MNB and MNO1 to MNO4 with a
-quarter of the current, are the last to arrive.
+commit 963a98d (blocks 1 to 3 and shim_rcbank extracted). Every figure
+covers all ten outputs. At ss_cold the sinks, whose input branch charges
+the gates of MNB and MNO1 to MNO4 with a quarter of the current, are the
+last to arrive.
 
 .. list-table::
    :header-rows: 1
@@ -1330,27 +1370,39 @@ quarter of the current, are the last to arrive.
      - Where
    * - Supply ramp end to every output at 90%
      - 10 us
-     - 6.055 us
+     - 7.187 us
      - ss_cold
+   * - Same, each of 40 mismatch samples
+     - 10 us
+     - 6.345 us
+     - tt, 1.62 V, -40 C
    * - Peak over final after the ramp
      - 2
-     - 1.790
+     - 1.313
+     - ff_hot, code 10, -40 C
+   * - Same, each of 40 mismatch samples
+     - 2
+     - 1.376
      - ff_hot, code 10, -40 C
    * - Peak over final after EN rises
      - 2
-     - 1.886
+     - 1.333
+     - ff_hot, code 10, -40 C
+   * - Same, each of 40 mismatch samples
+     - 2
+     - 1.397
      - ff_hot, code 10, -40 C
    * - Supply ramp end to every output within 1%
      - 10 us
-     - 7.037 us
+     - 8.302 us
      - ss_cold, 105 C
    * - EN rising edge to every output at 90%
      - 10 us
-     - 5.188 us
+     - 6.319 us
      - ss_cold
-   * - Recovery from a 20 us supply dip
+   * - Recovery from a 20 us supply dip, fifteen depths
      - 10 us
-     - 6.73 us
+     - 6.75 us
      - sf_cold, dip to 1.07 V
    * - Start-up block current with the core running
      - 0.5 uA
@@ -1358,16 +1410,19 @@ quarter of the current, are the last to arrive.
      - ff_hot, 105 C
    * - Kick gate K with the core running
      - 50 mV
-     - 3.1e-5 mV
+     - 6.0e-6 mV
      - fs_hot, 105 C
 
-The kick current that MNK sinks from PG with the core off is given with the
-start-up block's own run in section 10.1. The PG sense has two costs. Start-up
-is slower than with the start-up block of the first release, and the
-start-up block draws 0.339 uA at ff_hot and 105 C, above the 0.3 uA budget
-of the architecture but inside the 0.5 uA limit of startup_current. The
-design notes (section 1.11) record the three attempts that led to this
-circuit.
+The 40-sample sets at fs_hot give at most 1.315 after the ramp and 1.279
+after EN. The kick current that MNK sinks from PG with the core off is given
+with the start-up block's own run in section 10.1. The PG sense has two
+costs. Start-up is slower than with the start-up block of the first
+release, most at ss_cold, where the chain carries 0.082 uA and the kick
+stops at about a tenth of the final current, so the core finishes on its
+own loop. The start-up block draws 0.339 uA at ff_hot and 105 C, above the
+0.3 uA budget of the architecture but inside the 0.5 uA limit of
+startup_current. The design notes (sections 1.11 and 1.16) record the nine
+attempts that led to this circuit.
 
 10 Layout and area
 ==================
@@ -1380,10 +1435,11 @@ each has a sign-off configuration of its own. That configuration checks DRC
 in the kit's KLayout deck and in Magic's full rules and LVS against the
 schematic, and it runs the block's own rows on its extracted netlist.
 shim_startup and shim_cascode are extracted with capacitance only, and
-shim_core with wire resistance, so that the returns of RS, S0 and MN1 are
-seen. The figures below come from `signoff run signoff/CELL.toml` at commit
-8b453d8, and each of the three runs ended in SIGNOFF PASS. The areas are
-bounding boxes, held against the budgets of the architecture.
+shim_core and shim_rcbank with wire resistance, so that the returns of RS,
+S0 and MN1 and the drop along the regulated bank's rails are seen. The
+figures below come from `signoff run signoff/CELL.toml` at commit 963a98d,
+and each of the four runs ended in SIGNOFF PASS. The areas are bounding
+boxes, held against the budgets of the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -1395,26 +1451,44 @@ bounding boxes, held against the budgets of the architecture.
      - Extraction
      - Note
    * - shim_startup
-     - 933.3 um²
+     - 946.9 um²
      - 1,500 um²
      - capacitance only
-     - MPS, MND, MNR and the inverter of the PG sense, 129.6 fF of wiring
+     - PG sense with a 9 um S track beside the inverter
    * - shim_core
-     - 6,187 um²
+     - 6,218.2 um²
      - 10,000 um²
      - wire resistance
-     - metal returns of RS, S0 and MN1
+     - metal returns of RS, S0 and MN1 to a VSS rail
    * - shim_cascode
-     - 7,369 um²
+     - 7,368.8 um²
      - 9,000 um²
      - capacitance only
-     - PD brought out as a sixth port
+     - VDD rail feeding MPA and MPB alone
+   * - shim_rcbank
+     - 9,109.8 um²
+     - 9,500 um²
+     - wire resistance
+     - 205 um by 44 um, mirror, cascodes and two amplifiers in one row
+
+Every block has its pins on metal2 or metal3 at its outline and rails along
+its edges, and every current-carrying path runs in metal. The rails are
+sized so that a block's own current moves its mirror sources by less than
+0.05% of their VDS. Extracted with wire resistance at tt, the sources of MPA
+and MPB sit at most 23 uV below the VDD pin of shim_cascode (0.011% of the
+0.205 V mirror VDS) and the copies of shim_rcbank at most 21 uV below its
+own. The VDD rail of shim_cascode must carry the mirror's current alone, so
+no other block may take its supply through it when the reference is
+assembled.
 
 The rows of each block are listed below. The kick current is read with PG
 held 0.7 V below VDD and the core off, where no mirror device conducts at
 any corner, so that the PG sense does not stop the kick. The core rows come
 from its core_trim bench, which closes shim_core with two kit pfet_01v8
-devices of 40/4 and steps the code from 0 to 31.
+devices of 40/4 and steps the code from 0 to 31. The copy error of
+shim_rcbank comes from its rcbank bench, which biases the block from a bench
+copy of the input branch (MPA, MPCA, RC, RN and an MN1 diode) and holds IRC1
+and IRC2 at VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -1426,7 +1500,7 @@ devices of 40/4 and steps the code from 0 to 31.
      - Where
    * - shim_startup
      - kick_current, at least 20 uA
-     - 45.0 uA (to 60.9 uA)
+     - 35.0 uA (to 48.8 uA)
      - ss_cold
    * - shim_core
      - drain_sensitivity, at most 1%
@@ -1434,11 +1508,11 @@ devices of 40/4 and steps the code from 0 to 31.
      - fs_hot
    * - shim_core
      - trim_step, every step from code 0 to 22 within 1.5% to 4.5%
-     - 1.83% to 3.88%
+     - 1.81% to 3.91%
      - ff_hot to fs_hot
    * - shim_core
      - trim_step_top, steps from code 22 to 31, reported
-     - 3.48% to 5.36%
+     - 3.46% to 5.40%
      - ss_cold to fs_hot
    * - shim_core
      - current_code0, 16 and 31, reported
@@ -1448,26 +1522,23 @@ devices of 40/4 and steps the code from 0 to 31.
      - copy_error, at most 1.5%
      - 0.017%
      - sf_cold
+   * - shim_rcbank
+     - copy_error, IRC1 and IRC2, at most 1.5%
+     - 0.041%
+     - ss_cold
 
 trim_step gates the steps from code 0 to code 22, which hold the trim window
 of codes 8 to 22 of the architecture. The steps above code 22 follow
 R0 = 25 Ru and the core's law of about RS^-1.19. Of the 45 steps above
-code 22 (nine at each of the five corners) 17 exceed 4.5%, and the largest
-step at each corner lies between 5.00% (sf_cold) and 5.36% (fs_hot). They
+code 22 (nine at each of the five corners) 17 exceed 4.5%. They
 are reported and gate nothing. A larger R0 would hold every step within
 4.5% but move code 16 away from 10 uA. With wire resistance the core alone
-runs at 9.77 uA at code 16 and tt, 2.4% below the 10.01 uA that the same
+runs at 9.77 uA at code 16 and tt, against the 10.01 uA that the same
 bench gives on the schematic (the design notes, section 3.12), while the
-rows of section 4 extract the core with capacitance only. The figures of
-trim_step, trim_step_top, drain_sensitivity and the three currents were read
-from `signoff run signoff/shim_core.toml --only spec`, a repeat of the spec
-check on the benches and layout of commit 8b453d8. The full run printed the
-same area and the same ranges of trim_step_top and the three currents.
+rows of section 4 extract the core with capacitance only.
 
-shim_rcbank is not drawn yet. It has no layout, DRC, LVS, area row or
-extracted run, and its budget of 9,500 um² is not yet checked. No drawn
-block has edge pins or rails yet (the review of the first release,
-finding E3).
+shim_sinkbank is not drawn yet. It is simulated from its schematic, and its
+budget of 8,000 um² is not yet checked.
 
 10.2 Matching
 -------------
@@ -1482,26 +1553,36 @@ The placement of each drawn block is listed below.
      - Matching and wiring
    * - shim_startup
      - Every device in its own guard ring. MPU as four 0.42/20 strips
-       joined end to end, MPS beside the chain, MND and MNR under it, and
-       the inverter MPKI and MNKI stacked like the enable inverter. Every
-       source, drain and return runs in metal1 or metal2
+       joined end to end, MPS as two 9 um fingers beside the inverter with
+       S between them, MND and MNR under the chain. The NMOS row stands on
+       the VSS rail at the bottom edge and the PMOS band hangs from the VDD
+       rail at the top edge
    * - shim_core
      - MN1 in the middle of the eight MN2 copies with a dummy at each end.
        RS as 16 columns of four units with a dummy column at each end, and
        no dummy rows. RN as two strips between dummies. The foot of RS, the
-       low side of S0 and the source of MN1 return to the VSS pin through a
-       metal2 trunk and metal3 risers, the rings are strapped in metal1, and
-       every via on a current path has at least two by two cuts
+       low side of S0 and the source of MN1 return through a metal2 trunk
+       and metal3 risers to the VSS rail at the left edge, each tap ring is
+       tied to the returns at one point, and every via on a current path
+       has at least two by two cuts
    * - shim_cascode
      - MPA and MPB as two rows of two-finger units in the order A B A B
        over B A B A, with a dummy finger at each row end. MPCA and MPCB
        each in a well tied to its source, RC as three strips, and the drain
-       of MPA brought out as PD
+       of MPA brought out as PD. The VDD rail lies over the upper row of
+       sources and feeds the lower row through a riser at each end
+   * - shim_rcbank
+     - MPR1 and MPR2 as two rows of ten two-finger units in the order
+       1 2 1 2 over 2 1 2 1, with a dummy finger at each row end, as the
+       cascode mirror. MPCR1 and MPCR2 each in a well tied to its source
+       X1 or X2. The two amplifiers side by side, drawn by one procedure
+       and shifted, each the mirror image of itself about its tail, with
+       their folding sources in line with the upper mirror row
 
 The RS segments are placed about the centre of the array, except the single
 unit of bit 0. `make centroids` reads the unit positions from the GDS of
-shim_core, whose layout is the same at commit 8b453d8 as at a134a4a, and
-gives the offsets below from the array centre (x = 50.440 um,
+shim_core at commit 963a98d and gives the offsets below from the array
+centre (x = 50.440 um,
 y = 44.400 um).
 
 .. list-table::
@@ -1540,10 +1621,8 @@ of the four units around it.
 10.3 Layout pictures
 --------------------
 
-The pictures below are generated from the layouts by scripts/layout_png.tcl
-(`make pictures`). The picture of shim_core was drawn at commit a134a4a,
-whose core layout is unchanged at 8b453d8, and those of shim_startup and
-shim_cascode at commit 8b453d8.
+The pictures below are generated from the layouts of commit 963a98d by
+scripts/layout_png.tcl (`make pictures`).
 
 .. figure:: plots/shim_core_layout.png
 
@@ -1552,6 +1631,10 @@ shim_cascode at commit 8b453d8.
 .. figure:: plots/shim_cascode_layout.png
 
    Layout of shim_cascode
+
+.. figure:: plots/shim_rcbank_layout.png
+
+   Layout of shim_rcbank
 
 .. figure:: plots/shim_startup_layout.png
 

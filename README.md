@@ -16,9 +16,9 @@ circuit starts the core and restarts it after a supply
 dip, and it stops as soon as a sense of PG sees the mirror conduct, so PG is
 not driven past its operating point. An enable pin shuts the reference down
 and restarts it. The leaf blocks are xschem schematics and the top level is
-hand-written SPICE. The start-up block, the core and the cascode mirror are
-drawn in Magic, and sign-off simulates their extracted netlists with the
-output bank, the regulated bank and the sink bank as schematics.
+hand-written SPICE. The start-up block, the core, the cascode mirror and
+the regulated bank are drawn in Magic, and sign-off simulates their
+extracted netlists with the output bank and the sink bank as schematics.
 
 ## 1 Block diagram
 
@@ -48,78 +48,94 @@ The six leaf blocks are wired as shown below.
  VSS ──┴──────────────┴──────────────────────────┴──────────────────────────
 ```
 
+The start-up departs from the specification's description, a
+diode-connected pfet_01v8 with a long pull-up driving a kick nfet that a
+core-sensing nfet turns off. The long pull-up remains, as four 0.42/20 pfets
+with their gates on VSS, but the kick is released by MPS, one finger of the
+mirror device on PG, against a mirror of the pull-up's current, through an
+inverter on the kick gate. A diode-connected pull-up lifted the kick gate
+only to VDD - VSG, below the kick device's threshold at ss_cold and sf_cold
+and 1.62 V, so the reference did not start cold. A core-sensing nfet on NG
+released the kick only after NG rose, with PG far below its operating
+point, and the outputs peaked at up to 16 times their final value (design
+review R1 and E8, design notes 1.11 and 1.16). Every start-up, restart,
+peak and brown-out row of section 2 is met with the built block.
+
 ## 2 Results
 
 The figures below come from one `signoff run signoff/shim_bias.toml` at
-commit 1ac4a8c, which ended in SIGNOFF PASS. In it shim_startup, shim_core
-and shim_cascode are extracted from their layouts (capacitance only), and
-shim_outbank, which the specification keeps as a schematic, and
-shim_rcbank and shim_sinkbank, which are not drawn yet, are simulated from
-their schematics. Sign-off reports such a figure as "on the schematic"
-whenever one block is a schematic, so the netlist column states what was
-simulated. Worst means the worst value over the five corners (tt, ss_cold,
-ff_hot, sf_cold, fs_hot), any listed points and the rows that repeat a row
-at the trimmed code, and over all ten outputs.
+commit 963a98d, which ended in SIGNOFF PASS (spec 46 of 46, faults 4 of 4).
+In it shim_startup, shim_core, shim_cascode and shim_rcbank are extracted
+from their layouts (capacitance only), and shim_outbank, which the
+specification keeps as a schematic, and shim_sinkbank, which is not drawn
+yet, are simulated from their schematics. Sign-off reports such a figure as
+"on the schematic" whenever one block is a schematic, so the netlist column
+states what was simulated. Worst means the worst value over the five
+corners (tt, ss_cold, ff_hot, sf_cold, fs_hot), any listed points and the
+rows that repeat a row at the trimmed code, and over all ten outputs.
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| typical_output | 9.7 uA to 10.3 uA | 10.04 uA | tt | blocks 1 to 3 extracted | signoff run |
-| trimmed_accuracy | 4% | 1.70% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 extracted | signoff run |
-| output_compliance | 1.5% | 0.205% | fs_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| line_regulation | 2% | 0.274% | fs_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| startup_time | 10 us | 6.05 us | ss_cold | blocks 1 to 3 extracted | signoff run |
-| startup_time_mismatch | 10 us | 5.42 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 extracted | signoff run |
-| startup_current | 0.5 uA | 0.339 uA | ff_hot, 105 C | blocks 1 to 3 extracted | signoff run |
-| output_mismatch | 1.5% at 3 sigma | 1.17% | tt, 40 samples | blocks 1 to 3 extracted | signoff run |
-| supply_power | 230 uW | 152.7 uW | tt | blocks 1 to 3 extracted | signoff run |
-| enable_restart | 10 us | 5.19 us | ss_cold | blocks 1 to 3 extracted | signoff run |
-| shutdown_output | 0.1 uA | 0.00060 uA | ff_hot | blocks 1 to 3 extracted | signoff run |
-| model_agreement | 2% | 0.540% | fs_hot | model against blocks 1 to 3 extracted | signoff run |
-| supply_power_with_sinks (project row) | 230 uW | 225.0 uW | tt | blocks 1 to 3 extracted | signoff run |
-| kick_released (project row) | 50 mV | 0.00003 mV | fs_hot, 105 C | blocks 1 to 3 extracted | signoff run |
-| brownout_recovery (project row) | 10 us | 6.73 us | sf_cold, dip to 1.07 V | blocks 1 to 3 extracted | signoff run |
-| loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| startup_peak (project row) | 2 | 1.79 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| restart_peak (project row) | 2 | 1.89 | ff_hot, code 10, -40 C | blocks 1 to 3 extracted | signoff run |
-| startup_settling (project row) | 10 us | 7.04 us | ss_cold, 105 C | blocks 1 to 3 extracted | signoff run |
-| rc_compliance (project row) | 0.01% | 0.000016% | ss_cold, -40 C | blocks 1 to 3 extracted | signoff run |
-| rc_loop_peaking (project row) | 1 dB | 0 dB | every corner, 0.2 pF and 10 pF | blocks 1 to 3 extracted | signoff run |
-| rc_release (project row) | 10 us | 2.86 us | sf_cold, -40 C | blocks 1 to 3 extracted | signoff run |
-| sink_knee (reported) | none | 0.122 V to 0.191 V | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| sink_output_resistance (reported) | none | 64 MOhm to 121 MOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| rc_output_resistance (reported) | none | 460 GOhm to 1,402 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| plain_output_resistance (reported) | none | 0.177 GOhm to 0.215 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 extracted | signoff run |
-| supply_power_corners (reported) | none | 97.3 uW to 242.5 uW | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
-| untrimmed_output (reported) | none | 7.09 uA to 14.49 uA | ss_cold to fs_hot | blocks 1 to 3 extracted | signoff run |
-| temperature_drift (reported) | none | 39.0% to 39.3% | every corner | blocks 1 to 3 extracted | signoff run |
-| input_branch_slack (reported) | none | 106.6 mV | ss_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 extracted | signoff run |
+| typical_output | 9.7 uA to 10.3 uA | 10.04 uA | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| trimmed_accuracy | 4% | 1.70% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| output_compliance | 1.5% | 0.205% | fs_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| line_regulation | 2% | 0.276% | fs_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_time | 10 us | 7.19 us | ss_cold | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_time_mismatch | 10 us | 6.34 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_current | 0.5 uA | 0.339 uA | ff_hot, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 1.21% | tt, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| supply_power | 230 uW | 152.7 uW | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| enable_restart | 10 us | 6.32 us | ss_cold | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| shutdown_output | 0.1 uA | 0.0023 uA | fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| model_agreement | 2% | 0.540% | fs_hot | model against blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| supply_power_with_sinks (project row) | 230 uW | 225.0 uW | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| kick_released (project row) | 50 mV | 0.000006 mV | fs_hot, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| brownout_recovery (project row) | 10 us | 6.75 us | sf_cold, dip to 1.07 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_peak (project row) | 2 | 1.31 | ff_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| restart_peak (project row) | 2 | 1.33 | ff_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_peak_mismatch (project row) | 2 | 1.38 | ff_hot, code 10, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| restart_peak_mismatch (project row) | 2 | 1.40 | ff_hot, code 10, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_settling (project row) | 10 us | 8.30 us | ss_cold, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| rc_compliance (project row) | 0.01% | 0.000016% | ss_cold, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| rc_loop_peaking (project row) | 1 dB | 0 dB | every corner, 0.2 pF and 10 pF | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| rc_release (project row) | 10 us | 2.87 us | sf_cold, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| sink_knee (reported) | none | 0.124 V to 0.191 V | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| sink_output_resistance (reported) | none | 64 MOhm to 121 MOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| rc_output_resistance (reported) | none | 459 GOhm to 1,361 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| plain_output_resistance (reported) | none | 0.177 GOhm to 0.215 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| supply_power_corners (reported) | none | 97.3 uW to 242.5 uW | ss_cold to fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| untrimmed_output (reported) | none | 7.09 uA to 14.49 uA | ss_cold to fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| temperature_drift (reported) | none | 39.0% to 39.3% | every corner | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| input_branch_slack (reported) | none | 106.6 mV | ss_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 
-The sinks are the slowest outputs at start-up, because their input branch
-charges the gates of MNB and MNO1 to MNO4 with a quarter of the current.
-startup_time, enable_restart, brownout_recovery and startup_settling are
-therefore set by the sinks. The output mismatch row reads the largest of
-the spreads within the plain outputs, within the regulated outputs and
-within the sinks. The supply power at ff_hot and fs_hot (1.98 V, 105 C,
-untrimmed code 16, where each output carries 14.5 uA) is above 230 uW. The
-specification binds supply power at typical only, so those corners are
-reported.
+The sinks are the slowest outputs at start-up at ss_cold, because their
+input branch charges the gates of MNB and MNO1 to MNO4 with a quarter of
+the current. The output mismatch row reads the larger of the spread over
+all six sourcing outputs (1.17% at 3 sigma in the same samples) and the
+spread within the sinks (1.12%). The supply power at ff_hot and fs_hot
+(1.98 V, 105 C, untrimmed code 16, where each output carries 14.5 uA) is
+above 230 uW. The specification binds supply power at typical only, so
+those corners are reported.
 
 Each drawn block also has a configuration of its own, which checks its DRC in
 the kit's KLayout deck and in Magic's full rules, its LVS against the
-schematic and its own rows on its extracted netlist. The core's
-configuration extracts it with wire resistance, so that the returns of RS,
-S0 and MN1 are seen. The figures below come from `signoff run
-signoff/CELL.toml` for each block at commit 8b453d8, all with SIGNOFF PASS.
+schematic and its own rows on its extracted netlist. The configurations of
+the core and the regulated bank extract them with wire resistance, so that
+the returns of RS, S0 and MN1 and the drop along the bank's rails are seen.
+The figures below come from `signoff run signoff/CELL.toml` for each block
+at commit 963a98d, all with SIGNOFF PASS.
 
 | Block | Area | Budget | Block row | Worst |
 |---|---|---|---|---|
-| shim_startup | 933 um² | 1,500 um² | kick_current, at least 20 uA | 45.0 uA at ss_cold |
-| shim_core | 6,187 um² | 10,000 um² | drain_sensitivity, at most 1% | 0.077% at fs_hot |
-| shim_core | | | trim_step, codes 0 to 22, 1.5% to 4.5% | 1.83% to 3.88% |
+| shim_startup | 947 um² | 1,500 um² | kick_current, at least 20 uA | 35.0 uA at ss_cold |
+| shim_core | 6,218 um² | 10,000 um² | drain_sensitivity, at most 1% | 0.077% at fs_hot |
+| shim_core | | | trim_step, codes 0 to 22, 1.5% to 4.5% | 1.81% to 3.91% |
 | shim_cascode | 7,369 um² | 9,000 um² | copy_error, at most 1.5% | 0.017% at sf_cold |
+| shim_rcbank | 9,110 um² | 9,500 um² | copy_error of IRC1 and IRC2, at most 1.5% | 0.041% at ss_cold |
 
 The steps of the core's current from code 22 to code 31 are reported and
-not gated. They reach 5.36% at fs_hot, against the 4.5% of trim_step,
+not gated. They reach 5.40% at fs_hot, against the 4.5% of trim_step,
 because RS = 25 Ru + (31 - code) Ru puts the top steps at 4.7% to 5.0%
 even on the schematic.
 
@@ -128,8 +144,8 @@ against frequency, supply current when shut down and the transconductance
 of a load) are in doc/datasheet.rst, section 4.
 
 The planted faults are caught in the same run. The kick gate tied to VSS
-fails startup_time. The amplifier inputs of IRC1 swapped fail
-rc_compliance. The gates of the four sink cascodes wired to NMB instead of
+fails startup_time. The amplifier inputs of IRC1 swapped, in schematic and
+layout alike, fail rc_compliance. The gates of the four sink cascodes wired to NMB instead of
 NCB fail typical_output. The 16-unit RS segment drawn with 8 units, in
 schematic and layout alike, fails model_agreement, because the model's unit
 count against code is the drawn one and no fit reaches the slipped currents.
@@ -144,13 +160,16 @@ block.
 ## 3 Layout
 
 Each drawn block is placed and wired by one Magic Tcl script in layout/, run
-in batch into build/layout/. The matching is listed below.
+in batch into build/layout/. Every block has its pins on metal2 or metal3 at
+its outline and rails along its edges, and every current-carrying path runs
+in metal. The matching is listed below.
 
 | Block | Matching |
 |---|---|
-| shim_startup | Every device in its own guard ring, MPU as four 0.42/20 strips joined end to end, MPS (one 18/6 finger of the mirror device) beside the chain |
-| shim_core | MN1 in the middle of the eight MN2 copies with a dummy at each end, RS as 16 columns of four units with a dummy column at each end, RN as two strips between dummies. The segments of bits 4 to 1 and R0 have their centroids at the array's centre; bit 0 is a single unit next to it. The array has no dummy rows. Every return of RS, S0 and MN1 runs in metal to one metal2 trunk at the VSS pin |
-| shim_cascode | MPA and MPB as two rows of two-finger units in the order A B A B over B A B A, with a dummy finger at each row end, MPCA and MPCB each in a well tied to its source, RC as three strips |
+| shim_startup | Every device in its own guard ring, MPU as four 0.42/20 strips joined end to end, MPS (one 18/6 finger of the mirror device, drawn as two 9 um fingers) beside the inverter with a 9 um S between them |
+| shim_core | MN1 in the middle of the eight MN2 copies with a dummy at each end, RS as 16 columns of four units with a dummy column at each end, RN as two strips between dummies. The segments of bits 4 to 1 and R0 have their centroids at the array's centre, and bit 0 is a single unit next to it. The array has no dummy rows. Every return of RS, S0 and MN1 runs in metal to a metal2 trunk and the VSS rail |
+| shim_cascode | MPA and MPB as two rows of two-finger units in the order A B A B over B A B A, with a dummy finger at each row end, MPCA and MPCB each in a well tied to its source, RC as three strips. The VDD rail feeds MPA and MPB alone |
+| shim_rcbank | MPR1 and MPR2 in the same common-centroid rows with a dummy finger at each row end, MPCR1 and MPCR2 each in a well tied to its source, and the two amplifiers side by side, drawn alike |
 
 The layout pictures in doc/plots/ are generated from the layouts by `make
 pictures`.
