@@ -7,7 +7,7 @@ shim-bias brown-out bench
 .include benches/load.spice
 .include benches/trim_bus.spice
 
-.option method=gear
+.option method=gear klu
 
 * ============================================================================
 * Supply with every dip in turn

@@ -9,7 +9,7 @@ shim-bias enable bench
 
 * Trapezoidal integration rings on the floating output nodes after shutdown
 * and shows tens of nA that are not there, so Gear is used.
-.option method=gear
+.option method=gear klu
 
 * ============================================================================
 * Supply and enable

@@ -237,7 +237,7 @@ proc deck {title includes stimulus dut outputs meters stop control {temp {}}} {
     global step
     set lines [list $title $includes "" "* supply, enable and trim bus" $stimulus \
         "rsup vramp vdd 1" "ren vramp en 1k" "" "* reference and outputs" $dut $outputs "" \
-        ".save [join [lmap meter $meters {format i(%s) $meter}]]" ".options method=gear" ".control"]
+        ".save [join [lmap meter $meters {format i(%s) $meter}]]" ".options method=gear klu" ".control"]
     if {$temp ne ""} {
         lappend lines "option temp = $temp"
     }

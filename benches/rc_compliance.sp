@@ -7,6 +7,8 @@ shim-bias rc_compliance bench
 .include benches/load.spice
 .include benches/trim_bus.spice
 
+.option klu
+
 * ============================================================================
 * Supply and enable
 * ============================================================================

@@ -7,7 +7,7 @@ shim-bias rc_release bench
 .include benches/load.spice
 .include benches/trim_bus.spice
 
-.option method=gear
+.option method=gear klu
 
 * ============================================================================
 * Supply and enable

@@ -7,7 +7,7 @@ shim-bias shutdown supply current bench
 .include benches/load.spice
 .include benches/trim_bus.spice
 
-.option method=gear
+.option method=gear klu
 
 * The default gmin of 1 pS across the device junctions adds about 0.1 nA at
 * 1.8 V, ten times the real leakage at 27 C, so it is lowered to 10 fS. At

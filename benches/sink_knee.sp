@@ -7,6 +7,8 @@ shim-bias sink_knee bench
 .include benches/load.spice
 .include benches/trim_bus.spice
 
+.option klu
+
 * ============================================================================
 * Supply and enable
 * ============================================================================

@@ -70,7 +70,7 @@ proc deck {title preamble level trim stop control} {
         ".include [file join $root benches sinks.spice]" \
         "" \
         ".save [join $ammeters]" \
-        ".options method=gear" \
+        ".options method=gear klu" \
         ".control" \
         "tran $step [seconds $stop] 0 $step" \
         $control \

@@ -1066,6 +1066,23 @@ loads in one process by altering the load capacitors between two AC
 analyses, and the sink knee sweep steps by 20 mV instead of 10 mV, which
 moved the knee at tt by less than 1 mV.
 
+3.21 Sign-off near the CI aim with the new rows
+-----------------------------------------------
+
+With the regulated bank extracted, the new start-up and restart
+peak sets (80 runs of the enable bench) and the changes of note 3.20, a
+fresh clone's .ci/run took 1,649 s, of which shim_bias.toml took 1,446 s,
+close to the 30 minutes that CI aims at. Its ngspice runs used about
+10,000 CPU seconds, the enable bench 2,800 of them, so the run was bound by
+the eight cores throughout. The transient and DC benches now use ngspice's
+KLU solver, which ran the enable deck at ff_hot in 9.9 s against 14.4 s with
+the default sparse solver and printed the same figures. Every bench of the
+ss_cold points of the sign-off run gave the same 49 figures within 1e-4
+of their value, except rc_compliance, whose figures of about 1e-5 % moved
+by up to 1% of themselves (`signoff sim` against the run at commit
+963a98d). The noise benches keep the sparse solver, because KLU breaks
+.noise.
+
 4 Runs
 ======
 
