@@ -1082,6 +1082,8 @@ of their value, except rc_compliance, whose figures of about 1e-5 % moved
 by up to 1% of themselves (`signoff sim` against the run at commit
 963a98d). The noise benches keep the sparse solver, because KLU breaks
 .noise.
+A fresh clone's .ci/run at commit 535a8e0 then took 1,114 s, with
+shim_bias.toml at 917 s.
 
 4 Runs
 ======

@@ -7,14 +7,15 @@ concrete cases through it at the worst corner. A second review later read
 the architecture and the specification again, and a third read the first
 cut of the circuit and ran it beyond the project's own benches. A fourth
 read the plan of the second release, with its regulated-cascode outputs and
-NMOS sink bank, and a fifth read the first release and measured it beyond
-its benches. Every finding is listed below with its failing case, its
+NMOS sink bank, a fifth read the first release and measured it beyond its
+benches, and a sixth did the same with the regulated outputs. Every finding is listed below with its failing case, its
 severity, the fix, the test or run that covers it and its status. A status
 names the run that gave its figure. `signoff run` means `signoff run
-signoff/shim_bias.toml` with shim_startup, shim_core and shim_cascode
-extracted from their layouts (capacitance only) and the schematics
-shim_outbank and shim_rcbank, which sign-off reports as "on the schematic"
-because some blocks are schematics. The core's own configuration
+signoff/shim_bias.toml` with the drawn blocks extracted from their layouts
+(capacitance only) and the remaining banks as schematics, which sign-off
+reports as "on the schematic" because some blocks are schematics. Up to
+commit 1ac4a8c the drawn blocks were shim_startup, shim_core and
+shim_cascode, and from commit 963a98d shim_rcbank as well. The core's own configuration
 (`signoff run signoff/shim_core.toml`) extracts shim_core with wire
 resistance.
 
@@ -360,9 +361,9 @@ neither block is drawn yet.
      - Budgets of 9,500 um² for shim_rcbank and 8,000 um² for
        shim_sinkbank, whose quarter-size input branch frees room.
      - area row of each block's analog configuration
-     - Open until shim_rcbank is drawn (architecture, section 11.7,
-       step 6). Neither block has a layout or an analog configuration
-       yet.
+     - Met. shim_rcbank is drawn in 9,109.8 um² against its 9,500 um²
+       budget (`signoff run signoff/shim_rcbank.toml`). shim_sinkbank is
+       not drawn yet.
 
 5 Review of the first release
 =============================
@@ -432,10 +433,13 @@ below.
      - Edge pins and rails on each drawn block, and a VDD feed to the
        mirror sources that carries no other block's current.
      - step 6 (drawing the new blocks)
-     - Open, planned for the drawing of shim_rcbank and shim_sinkbank
-       (architecture, section 11.7, step 6). No block has edge rails yet,
-       and shim_cascode has changed only by the PD strap (design notes
-       2.14).
+     - Met for every drawn block. shim_startup, shim_core, shim_cascode and
+       shim_rcbank have their pins on metal2 or metal3 at the outline and
+       rails along their edges, and the cascode's VDD rail feeds MPA and
+       MPB alone. Extracted with wire resistance (tt, 10 uA a branch) every
+       source of MPA and MPB sits at most 23 uV below the VDD pin, 0.011%
+       of the mirror's VDS, and the copies of shim_rcbank at most 21 uV
+       (design notes 2.18 and 2.20).
    * - E4
      - The model had no supply floor. At 1.30 V it gave 10.0 uA where the
        transistors give 9.11 uA (tt) and 7.08 uA for 5.26 uA (ss_cold), at
@@ -522,3 +526,92 @@ below.
      - Add those sections and correct the labels in the datasheet.
      - read in review
      - Done in the datasheet's sections 3, 4 and 5.
+
+6 Review of the regulated outputs
+=================================
+
+The sixth review read the release with IRC1 and IRC2 and the repairs of
+the fifth, ran it beyond its benches (the regulated bank's devices at five
+corners, output steps, supply ramps, start-up in 300 mismatch samples,
+start-up and restart in 40 samples at ff_hot and fs_hot, the spread over
+all six sourcing outputs and the trim procedure fed sweeps of its own), and
+found the six faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 14 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - The trim procedure took a sweep that rose by 1.3% a code from 4 uA
+       and jumped to 18 uA at code 31 and returned code 30, 41% below the
+       target.
+     - risks trimmed_accuracy in production test
+     - Every code step must lie within 0.5% to 10%, and the chosen code
+       within half the larger step to its neighbours of the target (design
+       notes 3.17).
+     - tcltest cases trim-spike-top, trim-spike-bottom, trim-small-step,
+       trim-step-ends, trim-pick-far and trim-pick-near
+     - Met. 176 passed and none failed (`tclsh tests/all.tcl`).
+   * - F2
+     - restart_peak was 1.91 nominally at ff_hot, code 10, -40 C, and 40
+       mismatch samples there reached 2.019 after EN and 1.968 after the
+       ramp.
+     - blocks restart_peak and startup_peak under mismatch
+     - A shorter S, MPS as two fingers sharing it, a stronger inverter
+       pull-down and a weaker MNK, after six recorded attempts (design
+       notes 1.16).
+     - project rows startup_peak_mismatch and restart_peak_mismatch, 40
+       samples at ff_hot and fs_hot, code 10, -40 C
+     - Met. `signoff run`, commit 963a98d (blocks 1 to 3 and shim_rcbank
+       extracted) gives startup_peak 1.313 and restart_peak 1.333 at
+       worst (ff_hot, code 10, -40 C), and 1.376 and 1.397 at worst in
+       the 40 samples at ff_hot (1.315 and 1.279 at fs_hot). Every
+       start-up, restart, brown-out and start-up current row stays met,
+       start-up at 7.19 us and settling at 8.30 us at worst (ss_cold).
+   * - F3
+     - output_mismatch took the larger of the spreads within the plain and
+       within the regulated outputs, so a slip between the groups could
+       not show. Over all six the same samples gave 1.195%.
+     - the row did not see what a user matches
+     - The spread over all six sourcing outputs, the sinks a group of their
+       own (design notes 3.18).
+     - output_mismatch
+     - Met. `signoff run`, commit 963a98d gives 1.209% at 3 sigma over
+       40 samples at tt, the larger of 1.17% over the six sourcing
+       outputs and 1.12% within the sinks.
+   * - F4
+     - The specification describes a diode-connected pfet with a long
+       pull-up driving a kick nfet turned off by a core-sensing nfet. The
+       built block senses PG, and neither README nor datasheet said so.
+     - minor
+     - State the departure, its reasons and its evidence.
+     - read in review
+     - Done in README section 1 and datasheet section 9.1.
+   * - F5
+     - scripts/centroids.py and scripts/layout_png.py were Python.
+     - minor
+     - Both in Tcl, the Python removed (design notes 3.19).
+     - make pictures and make centroids
+     - Done. `make centroids` prints the same table as the Python script on
+       the same GDS, and `make pictures` drew the four pictures in
+       doc/plots.
+   * - F6
+     - CI took 1,423 s on a fresh clone, with about 400 ngspice runs in
+       shim_bias.toml alone.
+     - risks the CI aim of 30 minutes
+     - The brown-out dips in one transient a corner, both loads of rc_loop
+       in one process, the sink knee in 20 mV steps and the KLU solver for
+       the transient and DC benches (design notes 3.20 and 3.21).
+     - .ci/run's printed time
+     - Met. .ci/run on a fresh clone of commit 535a8e0, with an empty
+       HOME, took 1,114 s in all (shim_bias.toml 917 s, shim_core.toml
+       170 s), after the transient and DC benches moved to the KLU solver
+       (design notes 3.21). The same script at commit 00b25a0, before that
+       change, took 1,649 s.
+

@@ -210,6 +210,10 @@ Every test, that is the check of the generated files, the tcltest files and
 
     make test
 
+CI runs .ci/run, which installs what it needs, runs `make test` and prints
+signoff/pending. On a fresh clone of commit 535a8e0 with an empty HOME it
+took 1,114 s on eight cores, shim_bias.toml 917 s of it.
+
 The layout pictures are plotted by Magic on a virtual frame buffer (Debian
 package xvfb) and written as PNG by Tcl:
 
