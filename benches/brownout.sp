@@ -60,7 +60,8 @@ tran 20n 955u 0 20n
 
 * Each dip is judged between its own start and the next: the reference
 * must run before it and after recovery, and t90 counts from the supply's
-* return.
+* return. The levels of the loop name the dips of the supply above, in the
+* same order, and must change with them.
 let start       = 40u
 let worst       = 0
 let worst_dip   = -1
