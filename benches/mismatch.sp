@@ -39,9 +39,9 @@ tran 20n 40u 0 20n
 let ending = 40u
 .include benches/settled.inc
 
-* The six sourcing outputs are matched as one group, because a user matches
-* a regulated output against a plain one, and the sinks form a group of
-* their own. The larger of the two spreads is the figure.
+* Every output is matched against every other, sinks against sources too,
+* so the figure is the spread over all ten. The spreads within the six
+* sources and within the four sinks are printed beside it.
 let source = vector(6)
 let sink   = vector(4)
 let index  = 0
@@ -54,9 +54,9 @@ while index < 4
   let sink[index] = final[index + 6]
   let index = index + 1
 end
+let spread        = (vecmax(final) - vecmin(final))/mean(final)*100
 let source_spread = (vecmax(source) - vecmin(source))/mean(source)*100
 let sink_spread   = (vecmax(sink) - vecmin(sink))/mean(sink)*100
-let spread        = max(source_spread, sink_spread)
 
 if running
   echo spread_pct = $&spread
