@@ -47,7 +47,7 @@ N 420 -370 420 -340 {lab=XS}
 N 420 -340 420 -310 {lab=XS}
 C {devices/lab_wire.sym} 420 -340 0 1 {name=lw1 sig_type=std_logic lab=XS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MPCS0[4:0]
-W=12
+W=6
 L=0.5
 nf=1
 mult=1
@@ -394,8 +394,9 @@ N 1820 70 1820 -120 {lab=ISNK4}
 C {devices/opin.sym} 1820 -120 0 0 {name=p9 lab=ISNK4 sim_pinnumber=9}
 T {MPS0  5 fingers of 18/6, a quarter
 of MPB, so 2.5 uA from PG} 500 -450 0 0 0.2 0.2 {}
-T {MPCS0  5 fingers of 12/0.5, a quarter
-of MPCA, own well on XS} 500 -320 0 0 0.2 0.2 {}
+T {MPCS0  5 fingers of 6/0.5, a quarter of MPCA
+at its current density, so MPS0 sees the
+VDS of MPB; own well on XS} 500 -320 0 0 0.2 0.2 {}
 T {RB1 to RB4  4 x 50/0.69 res_high_po, about
 94 kOhm. I*RB near 0.2 V sets VDS of MNB and
 MNO near 0.15 V at -40 C, in saturation at
