@@ -697,13 +697,17 @@ try {
     }
     set data [write_data mismatch_tt "output-to-output spread (%) of each sample, tt" \
         [lmap spread $spreads {list $spread}]]
+
+    # axis in 0.4 % steps past the largest sample, the limit and mean + 3 sigma
+    set widest [tcl::mathfunc::max $spread_max $three {*}$spreads]
+    set axis_end [expr {0.4 * ceil(1.05 * $widest / 0.4)}]
     set body [list \
         "set xlabel 'Output-to-output spread (%)'" \
         "set ylabel 'Samples'" \
-        "set xrange \[0:1.6\]" \
+        "set xrange \[0:$axis_end\]" \
         "set yrange \[0:*\]" \
         "set offsets 0, 0, 3, 0" \
-        "set xtics 0, 0.2, 1.6" \
+        "set xtics 0, 0.4, $axis_end" \
         "set format x '%.1f'" \
         "set key top right" \
         "set style fill solid 0.6 border lc rgb '#1f3f7f'" \
