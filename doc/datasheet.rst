@@ -43,7 +43,7 @@ The reference is built from six leaf blocks, wired as shown below.
                          │ MN1 (diode, NG)          │
                          │ RS = 25 Ru + 16, 8, 4, 2, 1 Ru ◄── TRIM4..0
                          │                          │ shim_sinkbank
-                         │                          │ MPS0 90/6, MPCS0 60/0.5
+                         │                          │ MPS0 90/6, MPCS0 30/0.5
                          │                          │ RB (94 k) from NCB to NMB
                          │                          │ MNCB 10/0.5, MNB 25/6
                          │                          │ MNCO1..4 40/0.5 (gate NCB)
@@ -237,8 +237,9 @@ level between the rails was run.
 ============================
 
 The figures of sections 4.1 to 4.3 come from one `signoff run
-signoff/shim_bias.toml` at commit 963a98d, which ended in SIGNOFF PASS. Its
-spec check passed 46 of 46 items, and its four planted faults were caught.
+signoff/shim_bias.toml` at commit 8f88186, which ended in SIGNOFF OPEN. Its
+spec check passed 45 of 46 items, output_mismatch missed its limit and
+stands in signoff/pending, and its four planted faults were caught.
 In that run shim_startup, shim_core, shim_cascode and shim_rcbank are
 simulated from their extracted layouts (capacitance only), while
 shim_outbank and shim_sinkbank are simulated from their schematics. That
@@ -251,7 +252,7 @@ otherwise.
 
 Sections 4.4 to 4.6 still give the figures of the `signoff run` at commit
 8b453d8, made before the sink bank was built and the regulated bank drawn,
-with six outputs measured. The same rows from the run at 963a98d are
+with six outputs measured. The same rows from the run at 8f88186 are
 listed in the README, section 2, and the sinks' own figures in section 8
 below.
 
@@ -272,81 +273,84 @@ The rows of the specification are listed below, each with its limit.
      - Run
    * - typical_output
      - 9.7 uA to 10.3 uA
-     - 10.04 uA
+     - 10.02 uA
      - tt, default code, a sink
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - trimmed_accuracy
      - 4%
-     - 1.701%
+     - 1.504%
      - ss_cold, 27 C, 1.98 V
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - output_compliance
      - 1.5%
-     - 0.1029%
+     - 0.1030%
      - ss_cold
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - line_regulation
      - 2%
-     - 0.2384%
+     - 0.2419%
      - ss_cold
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_time
      - 10 us
-     - 7.187 us
+     - 7.147 us
      - ss_cold
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_time_mismatch
      - 10 us
-     - 6.345 us
+     - 6.307 us
      - tt, 1.62 V, -40 C, sample 4 of 40
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_current
      - 0.5 uA
      - 0.3387 uA
      - ff_hot, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - output_mismatch
      - 1.5% at 3 sigma
-     - 1.209%
+     - 2.466%, missed
      - tt, 3 sigma of 40 samples
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - supply_power
      - 230 uW
      - 152.7 uW
      - tt, every output loaded
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - model_agreement
      - 2%
-     - 0.5404%
+     - 0.5226%
      - fs_hot
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - enable_restart
      - 10 us
      - 6.319 us
      - ss_cold
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - shutdown_output
      - 0.1 uA
-     - 0.002252 uA
+     - 0.002257 uA
      - fs_hot
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
 
-output_mismatch takes the largest of the spreads among IOUT1 to IOUT4,
-between IRC1 and IRC2 and among ISNK1 to ISNK4. supply_power is taken at
-the VDD pin with every bank in place. With the four sink loads' supply
-counted the same run gives 225.0 uW at tt, against the project row
+output_mismatch is the largest difference over all ten outputs over
+their mean. It misses its limit, 2.466% in this run and 2.895% with every
+block simulated from its schematic (`signoff sim signoff/shim_bias.toml
+mismatch --corner tt --schematic --samples 40` at the same commit), where
+the specification judges it. Section 8.2 gives the cause. supply_power is
+taken at the VDD pin with every bank in place. With the four sink loads'
+supply counted the same run gives 224.9 uW at tt, against the project row
 supply_power_with_sinks of 230 uW. Section 4.5 gives supply power at every
 corner from the earlier run.
 
@@ -371,67 +375,67 @@ regulated outputs.
      - 6e-06 mV
      - fs_hot, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - brownout_recovery
      - 10 us
-     - 6.75 us
+     - 6.73 us
      - sf_cold, dip to 1.07 V
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_peak
      - 2 times final
-     - 1.259
+     - 1.270
      - ff_hot, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - restart_peak
      - 2 times final
-     - 1.225
+     - 1.222
      - ff_hot, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_peak_mismatch
      - 2
-     - 1.376
+     - 1.373
      - ff_hot, code 10, -40 C, sample 25 of 40
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - restart_peak_mismatch
      - 2
-     - 1.397
-     - ff_hot, code 10, -40 C, sample 26 of 40
+     - 1.408
+     - ff_hot, code 10, -40 C, sample 27 of 40
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_settling
      - 10 us
-     - 8.302 us
+     - 8.281 us
      - ss_cold, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - loop_peaking
      - 1 dB
      - 0 dB
      - tt, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_compliance
      - 0.01%
-     - 1.6e-05%
+     - 1.7e-05%
      - ss_cold, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_loop_peaking
      - 1 dB
      - 0 dB
      - tt, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_release
      - 10 us
      - 2.868 us
      - sf_cold, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
 
 4.3 Rows at the trimmed codes
 -----------------------------
@@ -455,139 +459,140 @@ ff_hot and fs_hot.
      - Run
    * - line_regulation_trimmed_high_res
      - 2%
-     - 0.2217%
+     - 0.2244%
      - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - line_regulation_trimmed_low_res
      - 2%
-     - 0.276%
+     - 0.2794%
      - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - output_compliance_trimmed_high_res
      - 1.5%
-     - 0.1033%
+     - 0.1024%
      - sf_cold, code 21, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - output_compliance_trimmed_low_res
      - 1.5%
-     - 0.2049%
+     - 0.2058%
      - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_time_trimmed_high_res
      - 10 us
-     - 6.787 us
+     - 6.747 us
      - ss_cold, code 21
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_time_trimmed_low_res
      - 10 us
      - 3.715 us
      - fs_hot, code 10
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_current_trimmed_high_res
      - 0.5 uA
      - 0.1329 uA
      - sf_cold, code 21, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_current_trimmed_low_res
      - 0.5 uA
      - 0.3387 uA
      - ff_hot, code 10, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - enable_restart_trimmed_high_res
      - 10 us
      - 5.939 us
      - ss_cold, code 21
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - enable_restart_trimmed_low_res
      - 10 us
-     - 4.326 us
+     - 4.338 us
      - fs_hot, code 10
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_peak_trimmed_high_res
      - 2 times final
-     - 1.222
+     - 1.224
      - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_peak_trimmed_low_res
      - 2 times final
-     - 1.313
+     - 1.310
      - ff_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - restart_peak_trimmed_high_res
      - 2 times final
      - 1.088
      - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - restart_peak_trimmed_low_res
      - 2 times final
-     - 1.333
+     - 1.324
      - ff_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_settling_trimmed_high_res
      - 10 us
-     - 7.902 us
+     - 7.901 us
      - ss_cold, code 21, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - startup_settling_trimmed_low_res
      - 10 us
-     - 4.995 us
+     - 4.975 us
      - fs_hot, code 10, 105 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_compliance_trimmed_high_res
      - 0.01%
      - 1.4e-05%
      - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_compliance_trimmed_low_res
      - 0.01%
      - 1.5e-05%
      - fs_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_loop_peaking_trimmed_high_res
      - 1 dB
      - 0 dB
      - ss_cold, code 21, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_loop_peaking_trimmed_low_res
      - 1 dB
      - 0 dB
      - ff_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_release_trimmed_high_res
      - 10 us
      - 2.583 us
      - sf_cold, code 21, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
    * - rc_release_trimmed_low_res
      - 10 us
      - 2.507 us
      - ff_hot, code 10, -40 C
      - extracted
-     - shim_bias, 963a98d
+     - shim_bias, 8f88186
 
-restart_peak_trimmed_low_res is the row closest to its limit, at 1.912
-against 2 (ff_hot, code 10, -40 C).
+Apart from supply_power_with_sinks (224.9 uW against 230 uW),
+startup_settling is the row closest to its limit, at 8.281 us against
+10 us (ss_cold, 105 C).
 
 4.4 Reported rows
 -----------------
@@ -1048,7 +1053,8 @@ at commit 8b453d8 are listed below.
      - internal supply current over one output
 
 Each floor and knee parameter also has a tc1 and a tc2, which the card of
-each corner lists.
+each corner lists. The sink gains gain_snk1 to gain_snk4, fitted in the run
+at commit 8f88186, are 1.00048 to 1.00071 at every corner.
 
 6.4 Agreement
 -------------
@@ -1057,10 +1063,9 @@ The bench then runs the transistors and the compiled model over the supply
 sweep (1.62 V, 1.71 V, 1.8 V, 1.89 V and 1.98 V) at codes 4, 7, 8, 10, 15,
 16, 21 and 27, none of them a fit point, at the corner's temperature, with
 all ten outputs on their loads. The worst difference at each corner is
-listed below, from `signoff run signoff/shim_bias.toml` at commit 1ac4a8c
-(model against extracted). The run at 963a98d, with shim_rcbank extracted
-as well, gave the same five figures. In every corner the worst point is a
-sink.
+listed below, from `signoff run signoff/shim_bias.toml` at commit 8f88186
+(model against blocks 1 to 3 and shim_rcbank extracted). In every corner
+the worst point is a sink.
 
 .. list-table::
    :header-rows: 1
@@ -1070,19 +1075,19 @@ sink.
      - Worst error
      - Where
    * - tt
-     - 0.296%
+     - 0.300%
      - code 15, 1.62 V, ISNK1
    * - ss_cold
-     - 0.272%
+     - 0.249%
      - code 16, 1.98 V, ISNK2
    * - ff_hot
-     - 0.529%
+     - 0.509%
      - code 15, 1.62 V, ISNK1
    * - sf_cold
-     - 0.247%
-     - code 8, 1.98 V, ISNK2
+     - 0.206%
+     - code 16, 1.98 V, ISNK2
    * - fs_hot
-     - 0.540%
+     - 0.523%
      - code 15, 1.62 V, ISNK1
 
 Each sink is modelled as the core current times its own gain, with a knee
@@ -1231,8 +1236,9 @@ the run at 963a98d.
 
 The sink bank takes its current from one more PMOS copy of the input mirror
 device. MPS0 (five fingers of 18/6 with gate PG, a quarter of MPB) and its
-cascode MPCS0 (five fingers of 12/0.5 with gate PC, in a well tied to its
-source) send I/4 into node NCB. The current passes through RB (four
+cascode MPCS0 (five fingers of 6/0.5 with gate PC, in a well tied to its
+source) send I/4 into node NCB. MPCS0 runs at the current density of MPCA,
+so MPS0 sees the drain-source voltage of MPB and the plain copies. The current passes through RB (four
 segments of 50/0.69 res_high_po in series, about 94 kOhm) to node NMB and
 into the cascode MNCB (10/0.5, gate NCB), whose source is the drain of the
 mirror device MNB (25/6, gate NMB). Each sink k is one cascode MNCOk (four
@@ -1243,10 +1249,14 @@ This is the wide-swing technique of the PMOS mirror, mirrored. Every NMOS
 mirror device sees VDS = VGS(MNB) + I·RB/4 - VGS(MNCB), which is near
 0.14 V at -40 C and near 0.25 V at 105 C at code 16. The cascodes run at a
 low current density, so their VGS lies below that of MNB by a few tens of
-millivolts at most and RB sets the mirror's drain voltage. The PMOS copy's
-error is common to the four sinks, and the NMOS devices set sink-to-sink
-matching. Each MNOk has 600 um² of gate, which gives about 0.25% of current
-at one sigma with the kit's 3.36 mV·um for nfet_01v8.
+millivolts at most and RB sets the mirror's drain voltage. The NMOS
+devices set sink-to-sink matching. Each MNOk has 600 um² of gate, which
+gives about 0.25% of current at one sigma with the kit's 3.36 mV·um for
+nfet_01v8. The errors of MPS0 and MNB are common to the four sinks and move
+them together against the sources. MPS0 must be built of the 18/6 units of
+MPB at their current density to copy PG, so its gate area follows its
+current, and at 2.5 uA it has 540 um² against the 2,160 um² of every
+sourcing copy. MNB has 150 um².
 
 While EN is low, MNH (0.5/0.5), driven by a local inverter, holds NMB at
 VSS, and PG at VDD turns MPS0 off, so every sink is off and NMB does not
@@ -1261,8 +1271,11 @@ pfet_01v8 diode of 100/2 from VDD with 0.2 pF of wire capacitance.
 8.2 Performance
 ---------------
 
-The sink figures below come from `signoff run signoff/shim_bias.toml` at commit 1ac4a8c. Blocks 1 to 3 are extracted there,
-and the three output banks are schematics.
+The sink figures below come from `signoff run signoff/shim_bias.toml` at
+commit 8f88186, with blocks 1 to 3 and shim_rcbank extracted and the
+output bank and the sink bank as schematics. The figures marked schematic
+come from `signoff sim signoff/shim_bias.toml mismatch --corner tt
+--schematic --samples 40` at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -1272,33 +1285,49 @@ and the three output banks are schematics.
      - ISNK1 to ISNK4
      - Where
    * - Change from the VDD/2 value, 0.35 V to VDD - 0.2 V (output_compliance)
-     - 0.205%
+     - 0.206%
      - fs_hot, code 10, -40 C
    * - Same, at the default code
      - 0.080% to 0.103%
      - every corner
    * - Knee, the lowest output within 1.5% (sink_knee)
-     - 0.122 V to 0.130 V at -40 C, 0.178 V to 0.191 V at 105 C
+     - 0.123 V to 0.130 V at -40 C, 0.178 V to 0.190 V at 105 C
      - every corner
    * - Output resistance at 1 Hz and VDD/2 (sink_output_resistance)
-     - 64 MOhm to 83 MOhm at -40 C, 101 MOhm to 121 MOhm at 105 C
+     - 64 MOhm to 83 MOhm at -40 C, 101 MOhm to 120 MOhm at 105 C
      - every corner
    * - Supply power with the sink loads' supply counted (supply_power_with_sinks)
-     - 225.0 uW
+     - 224.9 uW
      - tt
    * - Untrimmed current at the default code
-     - 10.04 uA
+     - 10.02 uA
      - tt
+   * - Spread within the four sinks, mean plus 3 sigma
+     - 1.12%, schematic 1.23%
+     - tt, 40 samples
+   * - Mean of the sinks against the mean of the sources, sigma
+     - 0.64%, schematic 0.84%
+     - tt, 40 samples
+   * - Spread over all ten outputs, mean plus 3 sigma (output_mismatch)
+     - 2.47%, schematic 2.90%, missed
+     - tt, 40 samples
 
 The knee is the lowest sink voltage from which every point up to VDD/2 lies
 within 1.5% of the VDD/2 value. The output resistance is the lowest of the
-four sinks at 1 Hz and VDD/2. The architecture budgets sink-to-sink
-mismatch at 1.0% at 3 sigma, 40 mismatch samples at tt give a sink spread with a mean of 0.52% and a
-sigma of 0.25%, so 1.26% at mean plus 3 sigma, and a largest sample of
-1.13% (`signoff sim` of the mismatch bench with 40 samples, blocks 1 to 3
-extracted, at commit 4c6aa0f). That is over the budget, though within the 1.5% of output_mismatch,
-which the run meets at 1.17% over all three groups. The cause has not been
-traced, and MNO1 to MNO4 have not been enlarged.
+four sinks at 1 Hz and VDD/2. The offset of the sinks against the sources
+is taken from the ten output currents in each sample's log.
+
+The four sinks match each other within 1.12% at 3 sigma, over the 1.0% that
+the architecture budgets and within the 1.5% of output_mismatch. Over all
+ten outputs the row misses, because the errors of MPS0 and MNB move the four
+sinks together against the six sources. That offset cannot be brought down
+far enough within the power. Six sources and four sinks with the own errors
+seen here (0.21% and 0.27% at one sigma on the schematic) would spread by
+about 1.3% at mean plus 3 sigma with no offset at all, by a numerical
+draw of normal errors. An input branch of
+10 uA, with MPS0 as large as MPB and twice the NMOS gate area, still spread
+by 1.43% on the schematic and takes supply_power_with_sinks to 238.4 uW.
+The attempts are recorded in the design notes, section 1.17.
 
 The planted fault that wires the four sink cascode gates to NMB instead of
 NCB leaves each mirror device in triode with a few tens of millivolts
@@ -1677,4 +1706,4 @@ curves therefore show the overshoot that the present start-up block limits
 
 .. figure:: plots/mismatch_spread.png
 
-   Output-to-output spread in 40 mismatch samples at tt
+   Output-to-output spread in 40 mismatch samples at tt, first release

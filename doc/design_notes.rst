@@ -408,6 +408,70 @@ at about a tenth of the final current: start-up rose from 6.05 us to
 fell from 45.0 uA to 35.0 uA (ss_cold) and its idle current is unchanged at
 0.339 uA.
 
+1.17 Sinks offset from the sources by their shared input branch
+----------------------------------------------------------------
+
+Over all ten outputs, output_mismatch read 2.95% on the schematic and
+2.70% with blocks 1 to 3 and the regulated bank extracted (40 samples at
+tt, `signoff sim` of the mismatch bench at commit 68da5fb), against 1.5%.
+Within the six sources the spread was 1.13% and within the four sinks 1.23%
+on the schematic, so only pairs of a sink and a source missed. Two causes
+showed. MPCS0 had five fingers of 12/0.5 for 2.5 uA, half the current
+density of MPCA, so MPS0 sat about 40 mV further from VDD than MPB and every
+sink ran 0.25% above the sources at tt with no mismatch. The larger cause
+is random. MPS0 and MNB carry the current of all four sinks, so their
+errors move the sinks together, 0.84% at one sigma for the mean of the
+sinks against the mean of the sources on the schematic.
+
+The attempts below ran copies of the mismatch deck that `signoff sim`
+wrote, on the schematic at tt with the same 40 seeds, with the sink bank
+replaced by a candidate subcircuit. The sources' draws were identical in
+every candidate. A figure is the spread over the ten outputs at mean plus
+3 sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1, kept
+     - MPCS0 as five fingers of 6/0.5, at the current density of MPCA
+     - Sinks 0.05% above the sources with no mismatch, 2.90%, offset
+       sigma 0.84%
+   * - 2
+     - More gate area for MPS0 and MNB at the same W/L, as series-parallel
+       stacks of their units
+     - The stacks do not copy their units. Two by two 25/6 for MNB moved
+       the sinks by +0.7%, three by three by +0.27%, two by ten 18/6 for
+       MPS0 by +6.4% and three by fifteen by +10.3%. With MNB four by four
+       the offset still had a sigma of 0.53%, most of it MPS0's
+   * - 3
+     - MNB two units and each MNOk eight units of 25/6, at half the current
+       density and twice the NMOS gate area
+     - 1.83%, offset sigma 0.59%, sinks' own sigma 0.20%. NMB then charges
+       twice the gate with the same 2.5 uA, and startup_time at ss_cold
+       rose to 10.0 us and startup_settling to 11.3 us (`signoff sim` of
+       startup at ss_cold, blocks 1 to 3 and the regulated bank extracted)
+   * - 4
+     - Input branch of 5 uA (MPS0 ten units, MNB four, MNOk eight) and of
+       10 uA (MPS0 twenty units, as MPB, MNB eight)
+     - 1.66% at 229.4 uW of supply_power_with_sinks, and 1.43% at
+       238.4 uW, over its 230 uW (`signoff sim` of power at tt, blocks 1
+       to 3 and the regulated bank extracted)
+
+The kept design gives 2.90% on the schematic and 2.47% in `signoff run` at
+commit 8f88186, where the offset has a sigma of 0.64%. The row is out of
+reach within the power for two reasons. MPS0 copies PG, so it must be built
+of the 18/6 units of MPB at their current density, and its error falls
+only with its current, about as 0.24% times the square root of
+10 uA over its current. And even with no offset the row is close to its
+limit. A numerical draw of 200,000 sets of normal errors, 0.21% at one
+sigma for each source and 0.27% for each sink (the own errors seen on the
+schematic), gives a spread of 1.32% at mean plus 3 sigma, and with an
+offset of 0.33% at one sigma, what MPS0 alone leaves at 5 uA, 1.66%. The
+row stays in signoff/pending with 2.90% on the schematic.
+
 2 Layout
 ========
 
@@ -1084,6 +1148,15 @@ by up to 1% of themselves (`signoff sim` against the run at commit
 .noise.
 A fresh clone's .ci/run at commit 535a8e0 then took 1,114 s, with
 shim_bias.toml at 917 s.
+
+3.22 Mismatch figure blind between sinks and sources
+----------------------------------------------------
+
+The mismatch bench took the larger of the spread within the six sourcing
+outputs and the spread within the four sinks, so no sink was set against a
+source, and output_mismatch read 1.209% (`signoff run` at commit 963a98d).
+The figure is now the spread over all ten outputs, with the two group
+spreads printed beside it. The row then missed, as note 1.17 records.
 
 4 Runs
 ======

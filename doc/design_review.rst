@@ -580,7 +580,7 @@ found the six faults below.
        not show. Over all six the same samples gave 1.195%.
      - the row did not see what a user matches
      - The spread over all six sourcing outputs, the sinks a group of their
-       own (design notes 3.18).
+       own (design notes 3.18). Since G1 the spread over all ten.
      - output_mismatch
      - Met. `signoff run`, commit 963a98d gives 1.209% at 3 sigma over
        40 samples at tt, the larger of 1.17% over the six sourcing
@@ -615,3 +615,26 @@ found the six faults below.
        (design notes 3.21). The same script at commit 00b25a0, before that
        change, took 1,649 s.
 
+
+7 Matching of sinks against sources
+===================================
+
+The fault below was found in the mismatch bench after the sixth review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 14 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - No sink was set against a source. Over all ten outputs 2.95%.
+     - misses output_mismatch
+     - Ten-output figure, MPCS0 at the density of MPCA. Out of reach within
+       230 uW (design notes 1.17).
+     - output_mismatch
+     - Unmet, 2.90% on the schematic, pending.

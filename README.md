@@ -39,7 +39,7 @@ The six leaf blocks are wired as shown below.
                       │ MN1 (diode, NG)          │
                       │ RS = 25 Ru + 16, 8, 4, 2, 1 Ru ◄── TRIM4..0
                       │                          │ shim_sinkbank
-                      │                          │ MPS0 90/6, MPCS0 60/0.5
+                      │                          │ MPS0 90/6, MPCS0 30/0.5
                       │                          │ RB (94 k) from NCB to NMB
                       │                          │ MNCB 10/0.5, MNB 25/6
                       │                          │ MNCO1..4 40/0.5 (gate NCB)
@@ -64,7 +64,9 @@ peak and brown-out row of section 2 is met with the built block.
 ## 2 Results
 
 The figures below come from one `signoff run signoff/shim_bias.toml` at
-commit 963a98d, which ended in SIGNOFF PASS (spec 46 of 46, faults 4 of 4).
+commit 8f88186, which ended in SIGNOFF OPEN (spec 45 of 46, faults 4 of 4).
+The one open item is output_mismatch, which misses its limit and stands in
+signoff/pending.
 In it shim_startup, shim_core, shim_cascode and shim_rcbank are extracted
 from their layouts (capacitance only), and shim_outbank, which the
 specification keeps as a schematic, and shim_sinkbank, which is not drawn
@@ -76,44 +78,55 @@ rows that repeat a row at the trimmed code, and over all ten outputs.
 
 | Row | Limit | Worst | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| typical_output | 9.7 uA to 10.3 uA | 10.04 uA | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| trimmed_accuracy | 4% | 1.70% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| output_compliance | 1.5% | 0.205% | fs_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| line_regulation | 2% | 0.276% | fs_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| startup_time | 10 us | 7.19 us | ss_cold | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| startup_time_mismatch | 10 us | 6.34 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| typical_output | 9.7 uA to 10.3 uA | 10.02 uA | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| trimmed_accuracy | 4% | 1.50% | ss_cold, 27 C, 1.98 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| output_compliance | 1.5% | 0.206% | fs_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| line_regulation | 2% | 0.279% | fs_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_time | 10 us | 7.15 us | ss_cold | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_time_mismatch | 10 us | 6.31 us | tt, 1.62 V, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | startup_current | 0.5 uA | 0.339 uA | ff_hot, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| output_mismatch | 1.5% at 3 sigma | 1.21% | tt, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 2.47%, missed | tt, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| output_mismatch | 1.5% at 3 sigma | 2.90%, missed | tt, 40 samples | every block a schematic | signoff sim --schematic |
 | supply_power | 230 uW | 152.7 uW | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | enable_restart | 10 us | 6.32 us | ss_cold | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | shutdown_output | 0.1 uA | 0.0023 uA | fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| model_agreement | 2% | 0.540% | fs_hot | model against blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| supply_power_with_sinks (project row) | 230 uW | 225.0 uW | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| model_agreement | 2% | 0.523% | fs_hot | model against blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| supply_power_with_sinks (project row) | 230 uW | 224.9 uW | tt | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | kick_released (project row) | 50 mV | 0.000006 mV | fs_hot, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| brownout_recovery (project row) | 10 us | 6.75 us | sf_cold, dip to 1.07 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| brownout_recovery (project row) | 10 us | 6.73 us | sf_cold, dip to 1.07 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | loop_peaking (project row) | 1 dB | 0 dB | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | startup_peak (project row) | 2 | 1.31 | ff_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| restart_peak (project row) | 2 | 1.33 | ff_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| startup_peak_mismatch (project row) | 2 | 1.38 | ff_hot, code 10, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| restart_peak_mismatch (project row) | 2 | 1.40 | ff_hot, code 10, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| startup_settling (project row) | 10 us | 8.30 us | ss_cold, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| rc_compliance (project row) | 0.01% | 0.000016% | ss_cold, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| restart_peak (project row) | 2 | 1.32 | ff_hot, code 10, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_peak_mismatch (project row) | 2 | 1.37 | ff_hot, code 10, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| restart_peak_mismatch (project row) | 2 | 1.41 | ff_hot, code 10, -40 C, 40 samples | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| startup_settling (project row) | 10 us | 8.28 us | ss_cold, 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| rc_compliance (project row) | 0.01% | 0.000017% | ss_cold, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | rc_loop_peaking (project row) | 1 dB | 0 dB | every corner, 0.2 pF and 10 pF | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | rc_release (project row) | 10 us | 2.87 us | sf_cold, -40 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| sink_knee (reported) | none | 0.124 V to 0.191 V | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| sink_output_resistance (reported) | none | 64 MOhm to 121 MOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| rc_output_resistance (reported) | none | 459 GOhm to 1,361 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| sink_knee (reported) | none | 0.123 V to 0.190 V | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| sink_output_resistance (reported) | none | 64 MOhm to 120 MOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| rc_output_resistance (reported) | none | 459 GOhm to 1,360 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | plain_output_resistance (reported) | none | 0.177 GOhm to 0.215 GOhm | every corner, -40 C and 105 C | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 | supply_power_corners (reported) | none | 97.3 uW to 242.5 uW | ss_cold to fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| untrimmed_output (reported) | none | 7.09 uA to 14.49 uA | ss_cold to fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| temperature_drift (reported) | none | 39.0% to 39.3% | every corner | blocks 1 to 3 and shim_rcbank extracted | signoff run |
-| input_branch_slack (reported) | none | 106.6 mV | ss_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| untrimmed_output (reported) | none | 7.09 uA to 14.47 uA | ss_cold to fs_hot | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| temperature_drift (reported) | none | 39.1% to 39.3% | every corner | blocks 1 to 3 and shim_rcbank extracted | signoff run |
+| input_branch_slack (reported) | none | 106.6 mV | sf_cold, code 21, -40 C, 1.62 V | blocks 1 to 3 and shim_rcbank extracted | signoff run |
 
 The sinks are the slowest outputs at start-up at ss_cold, because their
 input branch charges the gates of MNB and MNO1 to MNO4 with a quarter of
-the current. The output mismatch row reads the larger of the spread over
-all six sourcing outputs (1.17% at 3 sigma in the same samples) and the
-spread within the sinks (1.12%). The supply power at ff_hot and fs_hot
+the current. output_mismatch is the largest difference over all ten
+outputs over their mean, and the specification judges it on the
+schematic. The second output_mismatch line comes from `signoff sim
+signoff/shim_bias.toml mismatch --corner tt --schematic --samples 40` at
+the same commit. The row misses its 1.5% in both, while the spread within
+the six sourcing outputs is 1.17% and within the four sinks 1.12% at
+3 sigma in the samples of the sign-off run (1.13% and 1.23% on the
+schematic). The four sinks share one input branch at a quarter of the
+current, and the errors of its PMOS copy MPS0 and NMOS diode MNB move
+them together against the sources. Within the 230 uW of
+supply_power_with_sinks that branch cannot carry enough current to bring
+the row within its limit (datasheet section 8.2), so the row stays open.
+The supply power at ff_hot and fs_hot
 (1.98 V, 105 C, untrimmed code 16, where each output carries 14.5 uA) is
 above 230 uW. The specification binds supply power at typical only, so
 those corners are reported.
