@@ -151,7 +151,8 @@ Every figure in this datasheet holds under the conditions below.
      - resistors and capacitors high with ss and sf, low with ff and fs
    * - Output voltage
      - 0.2 V to VDD - 0.6 V
-     - the compliance window, on every output
+     - the compliance window, on every output. Sign-off runs the sinks only
+       from 0.35 V to VDD - 0.2 V and not below 0.35 V (section 8.1)
    * - Supply ramp at power-up
      - 5 us from 0 V
      - as simulated
@@ -348,8 +349,11 @@ output_mismatch is the largest difference over all ten outputs over
 their mean. It misses its limit, 2.466% in this run and 2.895% with every
 block simulated from its schematic (`signoff sim signoff/shim_bias.toml
 mismatch --corner tt --schematic --samples 40` at the same commit), where
-the specification judges it. Section 8.2 gives the cause. supply_power is
-taken at the VDD pin with every bank in place. With the four sink loads'
+the specification judges it. Section 8.2 gives the cause.
+output_compliance sweeps the six sourcing outputs from 0.2 V to
+VDD - 0.6 V and the four sinks from 0.35 V to VDD - 0.2 V, so sign-off does
+not run a sink below 0.35 V. supply_power is taken at the VDD pin with
+every bank in place. With the four sink loads'
 supply counted the same run gives 224.9 uW at tt, against the project row
 supply_power_with_sinks of 230 uW. Section 4.5 gives supply power at every
 corner from the earlier run.
@@ -1265,7 +1269,8 @@ code 16.
 
 A sink must sit between 0.35 V and VDD - 0.2 V. The lower end is set by the
 load that a sink usually serves, a pfet diode from VDD, which holds the
-sink near 0.40 V at sf_cold and 1.62 V. In every bench each sink is fed by a
+sink near 0.40 V at sf_cold and 1.62 V. Sign-off sweeps the sinks over this
+window alone and does not run them below 0.35 V. In every bench each sink is fed by a
 pfet_01v8 diode of 100/2 from VDD with 0.2 pF of wire capacitance.
 
 8.2 Performance

@@ -616,10 +616,11 @@ found the six faults below.
        change, took 1,649 s.
 
 
-7 Matching of sinks against sources
-===================================
+7 Sinks against the specification
+==================================
 
-The fault below was found in the mismatch bench after the sixth review.
+The faults below were found in the sinks' benches and documents after the
+sixth review.
 
 .. list-table::
    :header-rows: 1
@@ -638,3 +639,10 @@ The fault below was found in the mismatch bench after the sixth review.
        230 uW (design notes 1.17).
      - output_mismatch
      - Unmet, 2.90% on the schematic, pending.
+   * - G2
+     - Datasheet 3.2 and 4.1 gave output_compliance for every output from
+       0.2 V, but sign-off sweeps the sinks from 0.35 V.
+     - minor
+     - State the sinks' sign-off window there and in the README.
+     - documents
+     - Done in datasheet 3.2, 4.1, 8.1 and README section 2.

@@ -126,7 +126,9 @@ current, and the errors of its PMOS copy MPS0 and NMOS diode MNB move
 them together against the sources. Within the 230 uW of
 supply_power_with_sinks that branch cannot carry enough current to bring
 the row within its limit (datasheet section 8.2), so the row stays open.
-The supply power at ff_hot and fs_hot
+output_compliance sweeps the sources from 0.2 V to VDD - 0.6 V and the
+sinks from 0.35 V to VDD - 0.2 V, so its figure does not cover a sink
+below 0.35 V. The supply power at ff_hot and fs_hot
 (1.98 V, 105 C, untrimmed code 16, where each output carries 14.5 uA) is
 above 230 uW. The specification binds supply power at typical only, so
 those corners are reported.
