@@ -1242,9 +1242,9 @@ The sink bank takes its current from one more PMOS copy of the input mirror
 device. MPS0 (five fingers of 18/6 with gate PG, a quarter of MPB) and its
 cascode MPCS0 (five fingers of 6/0.5 with gate PC, in a well tied to its
 source) send I/4 into node NCB. MPCS0 runs at the current density of MPCA,
-so MPS0 sees the drain-source voltage of MPB and the plain copies. The current passes through RB (four
-segments of 50/0.69 res_high_po in series, about 94 kOhm) to node NMB and
-into the cascode MNCB (10/0.5, gate NCB), whose source is the drain of the
+so MPS0 sees the drain-source voltage of MPB and the plain copies. The
+current passes through RB (four segments of 50/0.69 res_high_po in series,
+about 94 kOhm) to node NMB and into the cascode MNCB (10/0.5, gate NCB), whose source is the drain of the
 mirror device MNB (25/6, gate NMB). Each sink k is one cascode MNCOk (four
 fingers of 10/0.5, gate NCB) over one mirror device MNOk (four fingers of
 25/6, gate NMB), so it carries four times the input branch's current.
@@ -1270,8 +1270,9 @@ code 16.
 A sink must sit between 0.35 V and VDD - 0.2 V. The lower end is set by the
 load that a sink usually serves, a pfet diode from VDD, which holds the
 sink near 0.40 V at sf_cold and 1.62 V. Sign-off sweeps the sinks over this
-window alone and does not run them below 0.35 V. In every bench each sink is fed by a
-pfet_01v8 diode of 100/2 from VDD with 0.2 pF of wire capacitance.
+window alone and does not run them below 0.35 V. In every bench each sink
+is fed by a pfet_01v8 diode of 100/2 from VDD with 0.2 pF of wire
+capacitance.
 
 8.2 Performance
 ---------------
