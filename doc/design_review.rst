@@ -633,7 +633,8 @@ sixth review.
      - Covered by
      - Status
    * - G1
-     - No sink was set against a source. Over all ten outputs 2.95%.
+     - No sink was set against a source. Over all ten outputs 2.95% on
+       the schematic.
      - misses output_mismatch
      - Ten-output figure, MPCS0 at the density of MPCA. Out of reach within
        230 uW (design notes 1.17).
